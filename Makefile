@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------
+# Makefile  build, main bench and tests of the sense channel
+# ----------------------------------------------------------------------
+
+CONFIG  := signoff/isense.toml
+PYTHON  ?= python3
+CORNER  ?= tt
+
+.PHONY: all build main test pytest signoff pending clean
+
+all: main
+
+include rtl/logic.mk
+
+# ======================================================================
+# Build
+# ======================================================================
+
+build: logic build/channel.save
+
+# hv terminals that the channel bench saves for its stress figure
+build/channel.save: benches/stress.py benches/harness.inc $(wildcard cells/*.spice)
+	@mkdir -p $(@D)
+	$(PYTHON) benches/stress.py --save benches/harness.inc cells/*.spice --under xdut > $@
+
+# ======================================================================
+# Main job: channel bench at one corner, with its held-output plot
+# ======================================================================
+
+main: build
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+	$(PYTHON) benches/plot_channel.py build/signoff/isense.sim.channel build/held_output.png
+
+# ======================================================================
+# Tests
+# ======================================================================
+
+test: build pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean: logic-clean
+	rm -rf build

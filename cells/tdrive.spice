@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------
+* tdrive.spice  T-switch gate drivers and their vdrv rail
+* ----------------------------------------------------------------------
+.subckt tdrive phi1 phi1c en outer inner clamp vdrv vdda vss
+
+* vdrv rail
+* A PMOS diode keeps vdrv one threshold below vdda, so the sw-side oxide stays under
+* 3.6 V with sw at -0.15 V. Its bleed only runs while enabled, so in power-down vdrv
+* creeps toward vdda with every T-switch gate already low.
+xrail    vdrv  vdrv  vdda  vdda  sg13_hv_pmos  w=20u   l=0.5u  ng=4   $ 0.75 V drop at 1 uA, ss_cold
+xbleed   vdrv  en    vss   vss   sg13_hv_nmos  w=0.3u  l=80u   ng=1   $ about 1 uA bleed at tt
+xdecap   vdrv  vss   cap_cmim  w=36u  l=36u                          $ 2 pF, 0.2 V droop per edge
+
+* outer gate
+xon1  outer_b  phi1     vss   vss   sg13_hv_nmos  w=1u   l=0.45u  ng=1
+xop1  outer_b  phi1     vdrv  vdrv  sg13_hv_pmos  w=2u   l=0.45u  ng=1
+xon2  outer    outer_b  vss   vss   sg13_hv_nmos  w=3u   l=0.45u  ng=1   $ 60 fF gate in under 1 ns
+xop2  outer    outer_b  vdrv  vdrv  sg13_hv_pmos  w=6u   l=0.45u  ng=2
+
+* inner gate
+* A separate chain, so a kick from sw onto the outer gate never reaches the inner one.
+xin1  inner_b  phi1     vss   vss   sg13_hv_nmos  w=1u   l=0.45u  ng=1
+xip1  inner_b  phi1     vdrv  vdrv  sg13_hv_pmos  w=2u   l=0.45u  ng=1
+xin2  inner    inner_b  vss   vss   sg13_hv_nmos  w=3u   l=0.45u  ng=1
+xip2  inner    inner_b  vdrv  vdrv  sg13_hv_pmos  w=6u   l=0.45u  ng=2
+
+* clamp gate
+xcn1  clamp_b  phi1c    vss   vss   sg13_hv_nmos  w=1u   l=0.45u  ng=1
+xcp1  clamp_b  phi1c    vdrv  vdrv  sg13_hv_pmos  w=2u   l=0.45u  ng=1
+xcn2  clamp    clamp_b  vss   vss   sg13_hv_nmos  w=1u   l=0.45u  ng=1
+xcp2  clamp    clamp_b  vdrv  vdrv  sg13_hv_pmos  w=2u   l=0.45u  ng=1
+
+.ends tdrive
