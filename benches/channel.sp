@@ -10,10 +10,12 @@
 
 * converter
 * The output is held where the low-side current at the hold edge is about 10 mA, then
-* ramped so that the current stays positive through every dead time up to 150 mV.
+* ramped so that the current stays positive through every dead time up to 150 mV. The
+* ramp ends lower on the slow rail, where the cold switch has less resistance.
+.param vout_end = {vdd < 3.1 ? -0.7 : (vdd > 3.5 ? -0.3 : -0.45)}
 vhsg    hs_src  0  pulse(0.3 3.6 20n 2n 2n 518n 1u)
 vlsg    ls_src  0  pulse(0 3.3 40n 2n 2n 478n 1u)
-vout    out     0  pwl(0 3.19  2n 3.19  4n 1.52  3.6u 1.52  11.6u -1.0)
+vout    out     0  pwl(0 3.19  2n 3.19  4n 1.52  3.6u 1.52  11.6u {vout_end})
 xpower  ks sw hs_src ls_src out  powerstage
 
 * enable on vcore

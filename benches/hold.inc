@@ -6,7 +6,10 @@
 * it on, so sw stays at its tracked level through the valid window.
 
 .include harness.inc
-.include sequencer_rtl.inc
+.include sequencer_gates.inc
+
+* The Icarus co-simulation loads once in an ngspice process, so both sequencers here
+* are the synthesised netlist on kit cells.
 .include clock.inc
 .include powerstage.inc
 
@@ -14,21 +17,25 @@
 ven     en_src  0  pwl(0 0 200n 0 202n {vcore})
 
 * swinging side, the harness channel
-xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
+xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_cells
 vhsg    hs_src  0  pulse(0.3 3.6 20n 2n 2n 518n 1u)
 vlsg    ls_src  0  pulse(0 3.3 40n 2n 2n 478n 1u)
 xpower  ks sw hs_src ls_src out  powerstage
 
 * reference side, low side held on from 4.04 us
-xseqr   clk rst_n en bias_ok_r bias_en_r run_r ready_r clk_gated_r vcore 0  sequencer_rtl
+xseqr   clk rst_n en bias_ok_r bias_en_r run_r ready_r clk_gated_r vcore 0  sequencer_cells
 xdutr   ks_r sw_r outp_r outn_r clk_gated_r bias_en_r run_r bias_ok_r vdda vcore 0  channel
 cloadpr outp_r  0  1p
 cloadnr outn_r  0  1p
-vhsgr   hs_src_r  0  pwl(0 0.3  20n 0.3  22n 3.6  538n 3.6  540n 0.3  1.02u 0.3  1.022u 3.6  1.538u 3.6  1.54u 0.3
-+                        2.02u 0.3  2.022u 3.6  2.538u 3.6  2.54u 0.3  3.02u 0.3  3.022u 3.6  3.538u 3.6  3.54u 0.3
+vhsgr   hs_src_r  0  pwl(0 0.3  20n 0.3  22n 3.6  540n 3.6  542n 0.3
++                        1.02u 0.3  1.022u 3.6  1.54u 3.6  1.542u 0.3
++                        2.02u 0.3  2.022u 3.6  2.54u 3.6  2.542u 0.3
++                        3.02u 0.3  3.022u 3.6  3.54u 3.6  3.542u 0.3
 +                        4.02u 0.3  4.022u 3.6)
-vlsgr   ls_src_r  0  pwl(0 0  40n 0  42n 3.3  518n 3.3  520n 0  1.04u 0  1.042u 3.3  1.518u 3.3  1.52u 0
-+                        2.04u 0  2.042u 3.3  2.518u 3.3  2.52u 0  3.04u 0  3.042u 3.3  3.518u 3.3  3.52u 0
+vlsgr   ls_src_r  0  pwl(0 0  40n 0  42n 3.3  520n 3.3  522n 0
++                        1.04u 0  1.042u 3.3  1.52u 3.3  1.522u 0
++                        2.04u 0  2.042u 3.3  2.52u 3.3  2.522u 0
++                        3.04u 0  3.042u 3.3  3.52u 3.3  3.522u 0
 +                        4.04u 0  4.042u 3.3)
 xpowerr ks_r sw_r hs_src_r ls_src_r out  powerstage
 

@@ -4,7 +4,10 @@
 * Circuit
 * ======================================================================
 .include harness.inc
-.include sequencer_rtl.inc
+.include sequencer_gates.inc
+
+* The Icarus co-simulation loads once in an ngspice process, so both sequencers here
+* are the synthesised netlist on kit cells.
 .include clock.inc
 
 * full-scale DC input to both channels
@@ -12,9 +15,9 @@ vks     ks_src  0  0
 vsw     sw_src  0  -150m
 
 * from power-down, the harness channel
-* Supplies are up from the start and en rises at 1 us.
-ven     en_src  0  pwl(0 0 1u 0 1.002u {vcore})
-xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
+* Its supplies are up from the start, so it settles in power-down, and en rises at 3 us.
+ven     en_src  0  pwl(0 0 3u 0 3.002u {vcore})
+xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_cells
 rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
@@ -32,9 +35,10 @@ vclk_z   clk_z_src    0  pwl(0 0 1.1u 0 1.102u {vcore} 1.5u {vcore} 1.502u 0 2u 
 +                           2.5u {vcore} 2.502u 0 3u 0 3.002u {vcore} 3.5u {vcore} 3.502u 0 4u 0 4.002u {vcore}
 +                           4.5u {vcore} 4.502u 0 5u 0 5.002u {vcore} 5.5u {vcore} 5.502u 0 6u 0 6.002u {vcore}
 +                           6.5u {vcore} 6.502u 0 7u 0 7.002u {vcore} 7.5u {vcore} 7.502u 0 8u 0 8.002u {vcore}
-+                           8.5u {vcore} 8.502u 0 9u 0 9.002u {vcore} 9.5u {vcore} 9.502u 0)
++                           8.5u {vcore} 8.502u 0 9u 0 9.002u {vcore} 9.5u {vcore} 9.502u 0
++                           10u 0 10.002u {vcore} 10.5u {vcore} 10.502u 0)
 rclk_z   clk_z_src    clk_z  50
-xseqz    clk_z rst_n_z en_z bias_ok_z bias_en_z run_z ready_z clk_gated_z vcore_z 0  sequencer_rtl
+xseqz    clk_z rst_n_z en_z bias_ok_z bias_en_z run_z ready_z clk_gated_z vcore_z 0  sequencer_cells
 xdutz    ks_z sw_z outp_z outn_z clk_gated_z bias_en_z run_z bias_ok_z vdda_z vcore_z 0  channel
 rks_z    ks_src  ks_z  0.5
 rsw_z    sw_src  sw_z  0.5
@@ -42,7 +46,9 @@ cloadpz  outp_z  0  1p
 cloadnz  outn_z  0  1p
 
 .save v(en) v(ready) v(outp) v(outn) v(en_z) v(ready_z) v(outp_z) v(outn_z) v(vcore)
-.tran 1n 9.6u
+* Every node starts at 0 V with no operating point, which is the zero-charge state of the
+* second channel. An operating point with its rails at 0 V did not converge.
+.tran 1n 10.6u uic
 
 * ======================================================================
 * Measurements

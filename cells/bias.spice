@@ -3,9 +3,29 @@
 * ----------------------------------------------------------------------
 .subckt bias en ib bias_ok vcm vdda vss
 
-* enable, minimum-size logic
-xeninvp  enb  en  vdda  vdda  sg13_hv_pmos  w=1u    l=0.45u  ng=1
-xeninvn  enb  en  vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
+* ======================================================================
+* Local rail and enable
+* ======================================================================
+* The logic, the start-up, both checks and the vcm buffer run from vlocal,
+* a threshold below vdda, so a node kicked past its rail at an edge stays
+* within 3.6 V of the other rail. Its load only flows while enabled.
+xrail    vlocal  vlocal  vdda      vdda    sg13_hv_pmos  w=8u    l=0.5u   ng=2   $ 0.9 V drop at 25 uA, ff_hot
+xdecap   vlocal  vss     cap_cmim                        w=36u   l=36u           $ 2 pF
+
+* Off-state leakage alone leaves vlocal within 0.1 V of vdda in power-down
+* at ff_hot. This off device doubles that leakage there and draws next to
+* nothing at the other corners.
+xleak    vlocal  vss     vss       vss     sg13_hv_nmos  w=80u   l=0.45u  ng=16  $ off, 2.4 nA at ff_hot
+
+* en dips below vss as it rises and may sit below vlocal once high. It is
+* filtered so that enb does not overshoot vlocal, and the input inverter
+* trips low.
+xren     en      enf     vss       rppd                  w=0.5u  l=200u          $ 100 kohm
+xcen     enf     vss     cap_cmim                        w=6u    l=6u            $ 50 fF, 5 ns, light on the shifter
+xeninvp  enb     enf     vlocal    vlocal  sg13_hv_pmos  w=0.5u  l=2u     ng=1   $ long, limits crowbar on the slow input
+xeninvn  enb     enf     vss       vss     sg13_hv_nmos  w=1u    l=1u     ng=1
+xenrp    enr     enb     vlocal    vlocal  sg13_hv_pmos  w=0.5u  l=2u     ng=1   $ long, enb is slow too
+xenrn    enr     enb     vss       vss     sg13_hv_nmos  w=0.5u  l=2u     ng=1
 
 * ======================================================================
 * Constant-gm core
@@ -13,16 +33,17 @@ xeninvn  enb  en  vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
 * beta multiplier, K = 4
 xm1  n1  n1   vss   vss   sg13_hv_nmos  w=5u   l=2u   ng=4    $ reference device, four 1.25 um unit fingers
 xm2  d2  n1   s2    vss   sg13_hv_nmos  w=20u  l=2u   ng=16   $ 16 unit fingers
-xr2  s2  vss  vss   rppd                w=1u   l=50u          $ 13 kohm sets gm of xm1 to 66 uS and 10 uA at tt
+xr2  s2  r2b  vss   rppd                w=1u   l=49.4u        $ 13 kohm with xoff2 sets gm of xm1 to 66 uS and 10 uA at tt
 xm3  d2  d2   vdda  vdda  sg13_hv_pmos  w=4u   l=2u   ng=1    $ Vsg 1.25 V leaves xm2 saturated at 3.0 V
 xm4  n1  d2   vdda  vdda  sg13_hv_pmos  w=4u   l=2u   ng=1    $ matched to xm3
 
 * reference current to the OTA
 xmib  ib  n1  vss  vss  sg13_hv_nmos  w=5u  l=2u  ng=4   $ copy of xm1, 10 uA at tt
 
-* power-down
-xoff1  d2  en   vdda  vdda  sg13_hv_pmos  w=1u  l=0.45u  ng=1   $ switch
-xoff2  n1  enb  vss   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1   $ switch
+* Power-down opens the loop under xr2, so no current flows and n1 rests on
+* the leakage of xm4, a few hundred mV above vss. A clamp to vss would put
+* xm4 at 3.6 V and let the first coupling at enable take it past.
+xoff2  r2b  enr  vss  vss  sg13_hv_nmos  w=10u  l=0.45u  ng=2   $ 60 ohm, 0.5 % of xr2
 
 * ======================================================================
 * Bandgap reference for vcm
@@ -32,7 +53,12 @@ xmb1  ngb   ngb  a     vss   sg13_hv_nmos  w=20u  l=8u  ng=4   $ long, to hold t
 xmb2  pgb   ngb  b     vss   sg13_hv_nmos  w=20u  l=8u  ng=4   $ matched to xmb1
 xmb3  ngb   pgb  vdda  vdda  sg13_hv_pmos  w=8u   l=8u  ng=1   $ long, for supply rejection
 xmb4  pgb   pgb  vdda  vdda  sg13_hv_pmos  w=8u   l=8u  ng=1   $ matched to xmb3
-xmb5  vref  pgb  vdda  vdda  sg13_hv_pmos  w=8u   l=8u  ng=1   $ output copy into xr4a and xr4b
+xmb5  p5    pgb  vdda  vdda  sg13_hv_pmos  w=8u   l=8u  ng=1   $ output copy into xr4a and xr4b
+
+* vref rests at vss and is pulled down at start-up by the buffer and by
+* pgb, so the cascode keeps xmb5 clear of it. Its gate on the pnp emitter
+* leaves xmb5 0.7 V or more at ss_cold.
+xmb6  vref  a    p5    p5    sg13_hv_pmos  w=8u   l=2u  ng=1   $ own well, a switch in series
 
 * pnp pair, 1 to 8
 xq1   vss  vss  a  pnpMPA
@@ -56,63 +82,46 @@ xr4b  vtap  vss   vss  rppd  w=0.5u  l=477u   $ vref 1.5 V at tt
 
 * The transient solver stalled on xq1 at fast edges elsewhere in the cell
 * until these nodes had some capacitance.
-xca  a  vss  cap_cmim  w=5u  l=5u   $ about 40 fF
-xcb  b  vss  cap_cmim  w=5u  l=5u   $ about 40 fF
-xcc  c  vss  cap_cmim  w=5u  l=5u   $ about 40 fF
+xca  a  vss  cap_cmim  w=10u  l=10u   $ about 150 fF
+xcb  b  vss  cap_cmim  w=10u  l=10u   $ about 150 fF
+xcc  c  vss  cap_cmim  w=10u  l=10u   $ about 150 fF
 
-* power-down
-xoff3  pgb  en   vdda  vdda  sg13_hv_pmos  w=1u  l=0.45u  ng=1   $ switch
-xoff4  ngb  enb  vss   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1   $ switch
+* power-down, ngb held on n1 and so clear of vss as well
+xoff4  ngb  enb  n1  vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1   $ switch
 
 * ======================================================================
 * vcm buffer
 * ======================================================================
 * The output side carries three quarters of the tail current, so vcm
 * slews up at three times the tail current with no systematic offset.
-xmt    tail  n1    vss   vss   sg13_hv_nmos  w=5u   l=2u     ng=4   $ 10 uA at tt, vcm slews 3 V/us into 10 pF
-xma    da    vref  tail  vss   sg13_hv_nmos  w=5u   l=1u     ng=1   $ one unit
-xmb    vcm   vcm   tail  vss   sg13_hv_nmos  w=15u  l=1u     ng=3   $ three units
-xmpa   da    da    vdda  vdda  sg13_hv_pmos  w=4u   l=4u     ng=1   $ one unit
-xmpb   vcm   da    vdda  vdda  sg13_hv_pmos  w=12u  l=4u     ng=3   $ three units
-xoff5  vcm   enb   vss   vss   sg13_hv_nmos  w=1u   l=0.45u  ng=1   $ vcm at vss when off
-xoff6  da    en    vdda  vdda  sg13_hv_pmos  w=1u   l=0.45u  ng=1   $ switch
+* In power-down vcm is left floating with no path to either rail.
+xmt    tail  n1    vss     vss     sg13_hv_nmos  w=5u   l=2u     ng=4   $ 10 uA at tt, vcm slews 3 V/us into 10 pF
+xma    da    vref  tail    vss     sg13_hv_nmos  w=5u   l=1u     ng=1   $ one unit
+xmb    vcm   vcm   tail    vss     sg13_hv_nmos  w=15u  l=1u     ng=3   $ three units
+xmpa   da    da    vlocal  vlocal  sg13_hv_pmos  w=4u   l=4u     ng=1   $ one unit
+xmpb   vcm   da    vlocal  vlocal  sg13_hv_pmos  w=12u  l=4u     ng=3   $ three units
 
 * ======================================================================
 * Start-up
 * ======================================================================
-* Each kick is a long PMOS that stops once its core's flag is set. The
-* kick into n1 is kept below the final current, so the reference current
-* approaches its final value from below.
-xkick1  n1   kb1  vdda  vdda  sg13_hv_pmos  w=0.3u  l=20u  ng=1   $ about 1.5 uA
-xkick2  ngb  kb2  vdda  vdda  sg13_hv_pmos  w=0.5u  l=10u  ng=1   $ about 5 uA, the bandgap may overshoot
+* Each kick is a long NMOS whose gate rises, so its coupling only lifts
+* the node it feeds. The kicks from vlocal lift n1 and ngb. From vlocal,
+* ngb only reaches about 1.2 V at ss_cold, against 1.95 V in operation,
+* so a weak sink on pgb makes xmb3 carry it the rest of the way. The sink
+* is kept weak because a fast fall of pgb couples p5 below vss. A kick
+* starts as soon as en rises and stops once a copy of its core's output
+* beats the pull-up on its gate.
+xkick1  vlocal  kick1  n1   vss  sg13_hv_nmos  w=0.3u  l=20u  ng=1   $ about 1.5 uA
+xkick2  vlocal  kick2  ngb  vss  sg13_hv_nmos  w=1u    l=4u   ng=1   $ about 5 uA, the bandgap may overshoot
+xkick3  pgb     kick2  vss  vss  sg13_hv_nmos  w=0.3u  l=20u  ng=1   $ about 1 uA
 
-* started flags, set by a copy of each core current and held by it
-xps1     up1   d2    vdda      vdda  sg13_hv_pmos  w=4u    l=2u     ng=1   $ copy of xm3
-xsr1     up1   enb   vss       vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1   $ reset
-xskeep1  up1   up1b  vss       vss   sg13_hv_nmos  w=0.3u  l=80u    ng=1   $ 1 uA keeper, well below the copy
-xleak1   up1   vss   vss       vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1   $ off, pulls up1 low in a dc solution
-xcup1    up1   vss   cap_cmim                      w=5u    l=5u            $ holds up1 low on a vdda ramp
-xs1p     up1b  up1   vdda      vdda  sg13_hv_pmos  w=1u    l=0.45u  ng=1
-xs1n     up1b  up1   vss       vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
+xk1u  kick1  enb   vlocal  vlocal  sg13_hv_pmos  w=0.3u  l=4u     ng=1   $ 1 to 3 uA pull-up
+xk1c  kick1  n1    vss     vss     sg13_hv_nmos  w=5u    l=2u     ng=4   $ copy of xm1, trips at 1 to 3 uA in xm1
+xk1r  kick1  enb   vss     vss     sg13_hv_nmos  w=0.3u  l=0.45u  ng=1   $ reset
 
-xps2     up2   pgb   vdda      vdda  sg13_hv_pmos  w=8u    l=8u     ng=1   $ copy of xmb4
-xsr2     up2   enb   vss       vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1   $ reset
-xskeep2  up2   up2b  vss       vss   sg13_hv_nmos  w=0.3u  l=80u    ng=1   $ 1 uA keeper, well below the copy
-xleak2   up2   vss   vss       vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1   $ off, pulls up2 low in a dc solution
-xcup2    up2   vss   cap_cmim                      w=5u    l=5u            $ holds up2 low on a vdda ramp
-xs2p     up2b  up2   vdda      vdda  sg13_hv_pmos  w=1u    l=0.45u  ng=1
-xs2n     up2b  up2   vss       vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-
-* kick enables, kb = not (en and upb)
-xk1p1  kb1  en    vdda  vdda  sg13_hv_pmos  w=1u  l=0.45u  ng=1
-xk1p2  kb1  up1b  vdda  vdda  sg13_hv_pmos  w=1u  l=0.45u  ng=1
-xk1n1  kb1  en    kx1   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
-xk1n2  kx1  up1b  vss   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
-
-xk2p1  kb2  en    vdda  vdda  sg13_hv_pmos  w=1u  l=0.45u  ng=1
-xk2p2  kb2  up2b  vdda  vdda  sg13_hv_pmos  w=1u  l=0.45u  ng=1
-xk2n1  kb2  en    kx2   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
-xk2n2  kx2  up2b  vss   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
+xk2u  kick2  enb   vlocal  vlocal  sg13_hv_pmos  w=0.3u  l=4u     ng=1   $ 1 to 3 uA pull-up
+xk2c  kick2  vref  vss     vss     sg13_hv_nmos  w=1u    l=3u     ng=1   $ trips once vref passes 1.1 to 1.2 V
+xk2r  kick2  enb   vss     vss     sg13_hv_nmos  w=0.3u  l=0.45u  ng=1   $ reset
 
 * ======================================================================
 * bias_ok
@@ -121,42 +130,44 @@ xk2n2  kx2  up2b  vss   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
 * xr2, and y falls once the current passes 92 to 94 % of its final
 * value. The margin comes from xmc1 working at a higher drain voltage
 * than xm1.
-xmc1   y   n1   vss   vss   sg13_hv_nmos  w=1.25u  l=2u     ng=1   $ one unit finger, a quarter of xm1
-xmc2   dr  n1   sr    vss   sg13_hv_nmos  w=5u     l=2u     ng=4   $ a quarter of xm2
-xrr    sr  vss  vss   rppd                w=1u     l=200u          $ four times xr2
-xmc3   dr  dr   vdda  vdda  sg13_hv_pmos  w=4u     l=8u     ng=1   $ long, for a small mirror error
-xmc4   y   dr   vdda  vdda  sg13_hv_pmos  w=4u     l=8u     ng=1   $ matched to xmc3
-xoff7  dr  en   vdda  vdda  sg13_hv_pmos  w=1u     l=0.45u  ng=1   $ switch
-xoff8  y   en   vdda  vdda  sg13_hv_pmos  w=1u     l=0.45u  ng=1   $ y high when off
+xmc1   y   n1   vss     vss     sg13_hv_nmos  w=1.25u  l=2u     ng=1   $ one unit finger, a quarter of xm1
+xmc2   dr  n1   sr      vss     sg13_hv_nmos  w=5u     l=2u     ng=4   $ a quarter of xm2
+xrr    sr  vss  vss     rppd                  w=1u     l=200u          $ four times xr2
+xmc3   dr  dr   vlocal  vlocal  sg13_hv_pmos  w=4u     l=8u     ng=1   $ long, for a small mirror error
+xmc4   y   dr   vlocal  vlocal  sg13_hv_pmos  w=4u     l=8u     ng=1   $ matched to xmc3
+xoff8  y   enr  vlocal  vlocal  sg13_hv_pmos  w=1u     l=0.45u  ng=1   $ y high when off
 
 * hysteresis, y pulled to vss once bias_ok is high
 xhy1  y    bias_ok  hy1  vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1   $ switch
 xhy2  hy1  n1       vss  vss  sg13_hv_nmos  w=0.3u  l=2u     ng=1   $ about a quarter of the xmc1 current, small to limit the kick into n1
 
-* vcm check. y2 falls once vcm passes vtap, and is held high until the
-* bandgap flag is set because both inputs start below threshold.
-xcvt    cvt  n1    vss   vss   sg13_hv_nmos  w=1.25u  l=2u     ng=1   $ 2.5 uA tail
-xcv1    dv1  vtap  cvt   vss   sg13_hv_nmos  w=2u     l=1u     ng=1   $ pair
-xcv2    y2   vcm   cvt   vss   sg13_hv_nmos  w=2u     l=1u     ng=1   $ pair
-xcvp1   dv1  dv1   vdda  vdda  sg13_hv_pmos  w=2u     l=2u     ng=1   $ load
-xcvp2   y2   dv1   vdda  vdda  sg13_hv_pmos  w=2u     l=2u     ng=1   $ load
-xoff9   y2   up2   vdda  vdda  sg13_hv_pmos  w=1u     l=0.45u  ng=1   $ y2 high until the bandgap runs
-xoff10  dv1  en    vdda  vdda  sg13_hv_pmos  w=1u     l=0.45u  ng=1   $ switch
+* vcm check. y2 falls once vcm passes vtap. A weak pull-up holds y2 high
+* while both inputs start below threshold.
+xcvt    cvt  n1    vss     vss     sg13_hv_nmos  w=1.25u  l=2u     ng=1   $ 2.5 uA tail
+xcv1    dv1  vtap  cvt     vss     sg13_hv_nmos  w=2u     l=1u     ng=1   $ pair
+xcv2    y2   vcm   cvt     vss     sg13_hv_nmos  w=2u     l=1u     ng=1   $ pair
+xcvp1   dv1  dv1   vlocal  vlocal  sg13_hv_pmos  w=2u     l=2u     ng=1   $ load
+xcvp2   y2   dv1   vlocal  vlocal  sg13_hv_pmos  w=2u     l=2u     ng=1   $ load
+xoff9   y2   vss   vlocal  vlocal  sg13_hv_pmos  w=0.3u   l=40u    ng=1   $ about 0.2 uA, a few mV of offset
 
 * y2 only falls to the tail voltage, so a second stage restores the level
-xz1     z   y2   vdda  vdda  sg13_hv_pmos  w=1u     l=1u     ng=1   $ off when y2 is high
-xz2     z   n1   vss   vss   sg13_hv_nmos  w=1.25u  l=8u     ng=1   $ about 0.6 uA pull-down
-xz3     zb  z    vdda  vdda  sg13_hv_pmos  w=1u     l=0.45u  ng=1
-xz4     zb  z    vss   vss   sg13_hv_nmos  w=0.5u   l=0.45u  ng=1
-xoff11  z   enb  vss   vss   sg13_hv_nmos  w=0.5u   l=0.45u  ng=1   $ z low when off
+xz1     z   y2   vlocal  vlocal  sg13_hv_pmos  w=1u     l=1u     ng=1   $ off when y2 is high
+xz2     z   n1   vss     vss     sg13_hv_nmos  w=1.25u  l=8u     ng=1   $ about 0.6 uA pull-down
+xoff11  z   enb  vss     vss     sg13_hv_nmos  w=0.5u   l=0.45u  ng=1   $ z low when off
 
-* bias_ok = not (y or zb or up1b or enb)
-xop1  ox1      y     vdda  vdda  sg13_hv_pmos  w=2u    l=0.45u  ng=1
-xop2  ox2      zb    ox1   vdda  sg13_hv_pmos  w=2u    l=0.45u  ng=1
-xop3  ox3      up1b  ox2   vdda  sg13_hv_pmos  w=2u    l=0.45u  ng=1
-xop4  bias_ok  enb   ox3   vdda  sg13_hv_pmos  w=2u    l=0.45u  ng=1
-xon1  bias_ok  y     vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xon2  bias_ok  zb    vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xon3  bias_ok  up1b  vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xon4  bias_ok  enb   vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
+* vcm floats in power-down and may start above vtap, so the check waits
+* for the bandgap kick to end. It has hysteresis like the current check.
+xzk     z    kick2    vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
+xhy3    y2   bias_ok  hy3  vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1   $ switch
+xhy4    hy3  n1       vss  vss  sg13_hv_nmos  w=0.3u  l=2u     ng=1   $ about a quarter of the xcvt current
+
+* bias_ok = not (y or not (z and en))
+xvp1  zen      z     vlocal  vlocal  sg13_hv_pmos  w=1u    l=0.45u  ng=1
+xvp2  zen      enr   vlocal  vlocal  sg13_hv_pmos  w=1u    l=0.45u  ng=1
+xvn1  zen      z     vn      vss     sg13_hv_nmos  w=1u    l=0.45u  ng=1
+xvn2  vn       enr   vss     vss     sg13_hv_nmos  w=1u    l=0.45u  ng=1
+xop1  ox       zen   vlocal  vlocal  sg13_hv_pmos  w=2u    l=0.45u  ng=1
+xop2  bias_ok  y     ox      vlocal  sg13_hv_pmos  w=2u    l=0.45u  ng=1
+xon1  bias_ok  y     vss     vss     sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
+xon2  bias_ok  zen   vss     vss     sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
 .ends bias

@@ -30,6 +30,7 @@ xmb2   vbnc  ib   vdda vdda sg13_hv_pmos w=2.5u  l=2u   ng=1
 xdbnc  vbnc  vbnc vss  vss  sg13_hv_nmos w=0.5u  l=4u   ng=1    $ sink Vds 0.3 V at ss_cold
 xmb3   vbpc  vbn  vss  vss  sg13_hv_nmos w=0.8u  l=2u   ng=1    $ one unit
 xdbpc  vbpc  vbpc vdda vdda sg13_hv_pmos w=0.75u l=2u   ng=1    $ source Vsd 0.27 V at ss_cold
+xcbpc  vbpc  vdda cap_cmim w=26u l=26u                          $ 1 pF, holds vbpc while the fold nodes jump at enable
 
 * vbcm replica of one sink and its cascode
 * The replica keeps the sink's own Vds, because the SC CMFB turns any error
@@ -37,11 +38,16 @@ xdbpc  vbpc  vbpc vdda vdda sg13_hv_pmos w=0.75u l=2u   ng=1    $ source Vsd 0.2
 xmb4   vbcm  ib   vdda vdda sg13_hv_pmos w=2.5u  l=2u   ng=1
 xrcas  vbcm  vbnc rep  vss  sg13_hv_nmos w=1u    l=0.5u ng=1    $ one finger of a cascode
 xrsnk  rep   vbcm vss  vss  sg13_hv_nmos w=0.8u  l=2u   ng=1    $ one finger of a sink
+xcbcm  vbcm  vss  cap_cmim w=26u l=26u                          $ 1 pF, absorbs the CMFB refresh charge
 
-* power-down clamp on cmc
-* With no reference current every gate but cmc settles through a diode, and
-* cmc only sits on capacitors. The clamp pulls it to vss once vbn collapses.
-xpdu   pdn   vss  vdda vdda sg13_hv_pmos w=0.15u l=40u  ng=1    $ 0.45 uA pull-up, overridden while biased
+* power-down state
+* Without reference current every gate but cmc settles through a diode. While
+* unbiased, cmc is tied to vbcm and the outputs to a weak diode near vss, so at
+* enable the outputs only rise towards vcm and Cc cannot pull cmc below vss.
+xpdu   pdn   pdn  vdda vdda sg13_hv_pmos w=0.15u l=40u  ng=1    $ diode, pdn sits below vdda in power-down
 xpdd   pdn   vbn  vss  vss  sg13_hv_nmos w=1u    l=1u   ng=1    $ pdn below 10 mV while biased
-xpdc   cmc   pdn  vss  vss  sg13_hv_nmos w=1u    l=1u   ng=1    $ off while biased
+xpdc   cmc   pdn  vbcm vss  sg13_hv_nmos w=0.5u  l=1u   ng=1
+xpdop  outp  pdn  rest vss  sg13_hv_nmos w=0.5u  l=1u   ng=1
+xpdon  outn  pdn  rest vss  sg13_hv_nmos w=0.5u  l=1u   ng=1
+xpdr   rest  rest vss  vss  sg13_hv_nmos w=0.5u  l=4u   ng=1    $ sinks leakage only, light load on vcm at start-up
 .ends ota
