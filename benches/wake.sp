@@ -68,7 +68,7 @@ let common_z = (v(outp_z) + v(outn_z))/2
 let t_en = -1
 let t_ready = -1
 meas tran t_en    when v(en)=$&half rise=1
-meas tran t_ready when v(ready)=$&half rise=1
+meas tran t_ready when v(ready)=$&half rise=1 td=$&t_en
 if t_en = -1 or t_ready = -1
   let failed = 1
 else
@@ -91,7 +91,7 @@ end
 let t_en_z = -1
 let t_ready_z = -1
 meas tran t_en_z    when v(en_z)=$&half rise=1
-meas tran t_ready_z when v(ready_z)=$&half rise=1
+meas tran t_ready_z when v(ready_z)=$&half rise=1 td=$&t_en_z
 if t_en_z = -1 or t_ready_z = -1
   let failed = 1
 else

@@ -56,9 +56,10 @@ xmb4  pgb   pgb  vdda  vdda  sg13_hv_pmos  w=8u   l=8u  ng=1   $ matched to xmb3
 xmb5  p5    pgb  vdda  vdda  sg13_hv_pmos  w=8u   l=8u  ng=1   $ output copy into xr4a and xr4b
 
 * vref rests at vss and is pulled down at start-up by the buffer and by
-* pgb, so the cascode keeps xmb5 clear of it. Its gate on the pnp emitter
-* leaves xmb5 0.7 V or more at ss_cold.
-xmb6  vref  a    p5    p5    sg13_hv_pmos  w=8u   l=2u  ng=1   $ own well, a switch in series
+* pgb, so the cascode keeps xmb5 clear of it. With its gate on vss it is
+* a switch in series, and p5 stays a threshold above vss when idle.
+xmb6  vref  vss  p5    p5    sg13_hv_pmos  w=8u   l=2u  ng=1   $ own well
+xc5   p5    vss  cap_cmim  w=8u  l=8u                          $ 100 fF, holds p5 up as pgb falls at start-up
 
 * pnp pair, 1 to 8
 xq1   vss  vss  a  pnpMPA

@@ -73,3 +73,80 @@ Integrated noise
 Weak DC paths
    With 100 Tohm from each top plate to its output, femtoampere leakage set the top plates. The
    bench uses 1 Gohm, which adds under 2 uV in the band that is integrated.
+
+1.4 Terminal stress at the fast corner
+--------------------------------------
+
+At ff_hot vdda is 3.6 V, so any node that passes a rail while another terminal of the same
+device sits on the opposite rail breaks the stress limit. The first cut read 4.5 V.
+
+Long-L delay inverters in phasegen
+   A sharp edge coupled most of its swing onto the lightly loaded output of a long-L inverter,
+   which reached 4.5 V. The delays are RC sections of rppd and cap_cmim between short gates.
+
+Phase outputs above vdda
+   Every phase kicked about 57 mV above vdda at its edges. The phase logic runs on a local
+   rail one PMOS threshold below vdda, with a floor rail for the inverted outputs, and en
+   reaches it through a filter and a Schmitt trigger.
+
+Floating stack nodes
+   Inner nodes of series stacks (a four-high PMOS stack in the bias, NAND3 and NOR3 gates in
+   phasegen) were kicked from -1.3 V to +3.8 V. Stacks were reordered so that the input that
+   switches first sits at the rail, or replaced by two-input gates.
+
+Level-shifter latch
+   The cross-coupled PMOS gates of each lshift passed the rails by 0.4 V at every edge. The
+   latch and its output stage were rebuilt on a local rail.
+
+OTA at enable
+   The PMOS sources turned on before the tail, the fold nodes jumped to vdda and dragged the
+   cascode bias to 3.75 V. 1 pF from vbpc to vdda holds it. In power-down the outputs are held
+   low and cmc is tied to vbcm, so at enable the outputs only rise.
+
+vbcm kicked to -0.48 V
+   With the OTA inputs floating during the CMFB precharge, the outputs ran to 3.2 V and the
+   first refresh dumped that charge into vbcm. phi1e is now high while the bias is on and run
+   is low, so the OTA sits in unity feedback, and vbcm carries 1 pF.
+
+vcm below vss at start-up
+   The bias buffer coupled a lightly loaded vcm to -35 mV at 0.3 us. 2 pF on vcm at the CMFB
+   holds it above 0.17 V.
+
+1.5 Accuracy after the stress fixes
+-----------------------------------
+
+First held samples off by 3 mV
+   phi1e_b only falls to the 0.15 V floor, so the 2 um autozero PMOS ran at about 45 kohm and
+   the autozero had not settled when it opened. azsw is 16 um wide (about 6 kohm), and the
+   first-sample error at tt fell from 3.06 mV to 0.63 mV.
+
+1.6 Blocks
+----------
+
+The blocks met these failures on their own benches before the channel was put together.
+
+OTA common mode at ss_cold
+   Bias branches cut to 2.5 uA with narrow diodes broke the mirror ratios through the
+   narrow-width effect, and the output common mode sat 55 mV high. The tail, sinks and
+   cascodes now use the same unit fingers as their diodes.
+
+Bias start-up
+   A net name shared by the start-up flag and a source collapsed the main loop; a strong kick
+   overshot to 4x and raised bias_ok early; a keeper held the flag low; and a DC solution with
+   both cores off existed with en high. The kicks are limited, each core has its own flag and
+   off-state leak, and bias_ok also waits for vcm, so it no longer rises at 1.5 V on a vdda
+   ramp.
+
+Bandgap second state
+   The bandgap behind vcm also has a state with both pnp off. A 5% shorter resistor on one
+   side makes the loop leave it.
+
+Sequencer netlist
+   The Liberty pin order differs from the kit's SPICE order, write_spice does not connect
+   supplies, and a port wired to a port became a 0 V source. Port stubs are generated from
+   the kit's SPICE, supplies are added by the script, and an inserted kit buffer replaces the
+   wire; the build fails if a source or an open pin appears.
+
+Clock power in power-down
+   2 ns edges on seven flop clock pins drew 0.49 uA at ff_hot. One buffer in front of them
+   brings it to 0.34 uA.
