@@ -29,7 +29,7 @@ build/channel.save: benches/stress.py benches/harness.inc $(wildcard cells/*.spi
 
 main: build
 	signoff sim $(CONFIG) channel --corner $(CORNER)
-	$(PYTHON) benches/plot_channel.py build/signoff/isense.sim.channel build/held_output.png
+	$(PYTHON) benches/plot_channel.py build/signoff/isense.sim.channel $(CORNER) build/held_output.png
 
 # ======================================================================
 # Tests

@@ -18,6 +18,8 @@ ven     en_src  0  pwl(0 0 200n 0 202n {vcore})
 
 * swinging side, the harness channel
 xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_cells
+cwclk   clk  0  5f
+cwen    en   0  5f
 vhsg    hs_src  0  pulse(0.3 3.6 20n 2n 2n 518n 1u)
 vlsg    ls_src  0  pulse(0 3.3 40n 2n 2n 478n 1u)
 xpower  ks sw hs_src ls_src out  powerstage

@@ -2,10 +2,10 @@
 # ----------------------------------------------------------------------
 # plot_channel.py  held output of the channel bench against its input
 # ----------------------------------------------------------------------
-"""Usage: plot_channel.py RUN_FOLDER PNG
+"""Usage: plot_channel.py RUN_FOLDER CORNER PNG
 
-RUN_FOLDER is the folder that signoff sim writes for the channel bench; the
-plot is taken from the first corner run found below it.
+RUN_FOLDER is the folder that signoff writes for the channel bench, and the
+plot is taken from the run of CORNER below it.
 """
 
 import pathlib
@@ -20,10 +20,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import stress  # noqa: E402
 
 
-def main(folder, target):
-    raws = sorted(pathlib.Path(folder).glob("spec/channel/*/channel.raw"))
-    if not raws:
-        print(f"Error: no channel.raw below {folder}")
+def main(folder, corner, target):
+    raws = [pathlib.Path(folder, "spec", "channel", corner, "channel.raw")]
+    if not raws[0].is_file():
+        print(f"Error: no {raws[0]}")
         return 1
     vectors = stress.read_raw(raws[0])
     time = vectors["time"] * 1e6
@@ -47,7 +47,7 @@ def main(folder, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         print(__doc__)
         sys.exit(2)
     sys.exit(main(*sys.argv[1:]))

@@ -16,7 +16,7 @@ xls     sw_node  ls_gate  0    0    sg13_hv_nmos  w=3000u  l=0.45u  ng=300
 
 * switch node parasitics and dead-time diode
 * Alone, the low side's MOS-diode conduction took sw to -1.3 V at 350 mA. A freewheel
-* diode holds the dead-time dip near -0.6 V, as the specification's swing assumes.
+* diode holds the dead-time dip near -0.6 V.
 csw     sw_node  0  20p
 dfree   0  sw_node  freewheel
 .model  freewheel  d(is={freewheel_is} n=1 rs=0.1 cjo=20p)

@@ -18,6 +18,8 @@ vsw     sw_src  0  -150m
 * Its supplies are up from the start, so it settles in power-down, and en rises at 3 us.
 ven     en_src  0  pwl(0 0 3u 0 3.002u {vcore})
 xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_cells
+cwclk   clk  0  5f
+cwen    en   0  5f
 rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
@@ -39,6 +41,8 @@ vclk_z   clk_z_src    0  pwl(0 0 1.1u 0 1.102u {vcore} 1.5u {vcore} 1.502u 0 2u 
 +                           10u 0 10.002u {vcore} 10.5u {vcore} 10.502u 0)
 rclk_z   clk_z_src    clk_z  50
 xseqz    clk_z rst_n_z en_z bias_ok_z bias_en_z run_z ready_z clk_gated_z vcore_z 0  sequencer_cells
+cwclkz   clk_z  0  5f
+cwenz    en_z   0  5f
 xdutz    ks_z sw_z outp_z outn_z clk_gated_z bias_en_z run_z bias_ok_z vdda_z vcore_z 0  channel
 rks_z    ks_src  ks_z  0.5
 rsw_z    sw_src  sw_z  0.5

@@ -41,7 +41,7 @@ xm4  n1  d2   vdda  vdda  sg13_hv_pmos  w=4u   l=2u   ng=1    $ matched to xm3
 xmib  ib  n1  vss  vss  sg13_hv_nmos  w=5u  l=2u  ng=4   $ copy of xm1, 10 uA at tt
 
 * Power-down opens the loop under xr2, so no current flows and n1 rests on
-* the leakage of xm4, a few hundred mV above vss. A clamp to vss would put
+* the leakage of xm4, 0.1 to 0.3 V above vss. A clamp to vss would put
 * xm4 at 3.6 V and let the first coupling at enable take it past.
 xoff2  r2b  enr  vss  vss  sg13_hv_nmos  w=10u  l=0.45u  ng=2   $ 60 ohm, 0.5 % of xr2
 
@@ -57,7 +57,7 @@ xmb5  p5    pgb  vdda  vdda  sg13_hv_pmos  w=8u   l=8u  ng=1   $ output copy int
 
 * vref rests at vss and is pulled down at start-up by the buffer and by
 * pgb, so the cascode keeps xmb5 clear of it. With its gate on vss it is
-* a switch in series, and p5 stays a threshold above vss when idle.
+* a switch in series, and p5 idles some 0.2 V above vss.
 xmb6  vref  vss  p5    p5    sg13_hv_pmos  w=8u   l=2u  ng=1   $ own well
 xc5   p5    vss  cap_cmim  w=8u  l=8u                          $ 100 fF, holds p5 up as pgb falls at start-up
 

@@ -150,3 +150,19 @@ Sequencer netlist
 Clock power in power-down
    2 ns edges on seven flop clock pins drew 0.49 uA at ff_hot. One buffer in front of them
    brings it to 0.34 uA.
+
+1.7 Benches at the corners
+--------------------------
+
+Gate-level sequencer at ff_hot
+   The wake bench stopped with a time step too small inside a kit clock buffer of the
+   synthesised sequencer at ff_hot, so ready never rose. 5 fF wire estimates on its clock and
+   enable inputs, as the supply and power-down benches already had, cured it.
+
+Mismatch samples without an operating point
+   Two of thirty offset samples found no operating point. The offset bench starts every node
+   at 0 V and ramps the rails, which needs no operating point.
+
+Wake from zero charge
+   An operating point with the second channel's rails at 0 V did not converge. The wake bench
+   starts from zero charge without one, and the power-down channel settles for 3 us before en.

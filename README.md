@@ -63,7 +63,49 @@ The macro has the ports below. Analog ports refer to vss, which is the substrate
 
 ## 3. Results
 
-RESULTS_TABLE
+The table lists every row of the locked limits and the project's own rows. Figures are
+the worst over the corners that the row runs at, from the schematic with estimated wire
+loads, unless the row says otherwise. Run A is `signoff run signoff/isense.toml` at commit
+6458dc2 (2026-12-19). Run B is `signoff sim signoff/isense.toml wake` at each corner after
+the wake bench gained its clock and enable wire loads, since run A stopped at ff_hot there.
+No figure comes from the model or from an extracted layout yet.
+
+| row | limit | worst | at | run | source |
+|---|---|---|---|---|---|
+| function_tt | at most 6.75 mV | 0.630 mV | tt | A | schematic |
+| function | at most 6.75 mV | 0.843 mV | ss_cold | A | schematic |
+| device_stress | at most 3.6 V | 3.600 V | ff_hot | A | schematic |
+| hold_disturbance | at most 3 mV, extracted core | 5.0e-7 mV | ss_cold | A | schematic (core not drawn) |
+| gain | 5.88 to 6.12 | 5.9881 to 5.9890 | all | A | schematic |
+| settling | at most 400 ns, extracted core | 185.8 ns | ss_cold | A | schematic (core not drawn) |
+| noise | at most 150 uV rms | 60.1 uV | tt | A | schematic, .noise estimate |
+| wake_time | at most 5 us | 4.00 us | all | B | schematic |
+| wake_error | at most 1% | 0.0002% | all | B | schematic |
+| active_current | at most 500 uA | 199.5 uA | tt | A | schematic |
+| powerdown_current | at most 1 uA | 0.379 uA | ff_hot | A | schematic |
+| model_agreement | at most 3 mV | not built | | | open |
+| stability | at least 60 deg | 66.2 deg | ff_hot | A | schematic, bench sources for ib, vcm, vdrv |
+| cm_stability | at least 45 deg | 89.5 deg | ff_hot | A | schematic, bench sources for ib, vcm, vdrv |
+| startup | at most 2 us | 0.27 us | ss_cold | A | schematic |
+| logic_bench, logic_reset | 0 | not built | | | open |
+| flow rows (violations, derate, four slacks) | as locked | not built | | | open |
+| offset (stretch) | within 8 mV, mean and 3 sigma | -1.55 to 1.44 mV, 28 of 30 samples | tt | A | schematic |
+| dip_disturbance (stretch) | at most 1 mV | 3.3e-7 mV at tt only | tt | A | schematic |
+| sampling_instant (own) | at most 10 ns | 3.2 ns | ss_cold | A | schematic |
+| ramp_ready_valid (own) | 0 reads | 0 | ss_cold | A | schematic |
+| nocore_current (own) | at most 1 uA | 0.034 uA | ff_hot | A | schematic |
+| nocore_phi1 (own) | at most 0.3 V | 0.057 V | ff_hot | A | schematic |
+| blanking_delay (own) | 50 to 120 ns | 67.4 to 91.4 ns | all | A | schematic |
+| hold_edge_delay (own) | at most 10 ns | 1.3 ns | ss_cold | A | schematic |
+| series_lag (own) | 1 to 3 ns | 1.57 to 2.03 ns | all | A | schematic |
+| break_before_make, _track (own) | at least 1 ns | 2.48 ns | ff_hot | A | schematic |
+| hold_node_reset (own) | at most 16 ns | 7.3 ns | ss_cold | A | schematic |
+
+The held disturbance reads near zero because the schematic has no coupling from sw to the
+top plates. It becomes a real figure once the core is drawn and extracted, which is open.
+The stress figure at ff_hot is a device that sits exactly on the two rails, so it meets the
+limit with no margin. The held-output plot of the channel bench at tt (`doc/held_output.png`,
+from run A, written by `benches/plot_channel.py`) shows (outp - outn)/6 against ks - sw.
 
 ## 4. Building and testing
 
@@ -81,3 +123,12 @@ that everything that failed is listed in `signoff/pending`, which CI prints. The
 limits are `signoff/isense.limits.toml`, and `signoff/isense.toml` defines the benches,
 the cells and the project's own rows. `.ci/run` installs the Python packages and calls
 `make test`.
+
+## 5. Open items
+
+`signoff/pending` lists what is not met or not built, each with its reason. The Python
+model, the sequencer's own bench and flow, the drawn and extracted core, the datasheet and
+the four planted faults are not built yet. The loop bench still takes the bias current, vcm
+and vdrv from bench sources. The design review of the plan is kept in
+`doc/design_review.rst`, and each failure met on the way, with its cause and fix, in
+`doc/design_notes.rst`.
