@@ -98,6 +98,15 @@ Level-shifter latch
    The cross-coupled PMOS gates of each lshift passed the rails by 0.4 V at every edge. The
    latch and its output stage were rebuilt on a local rail.
 
+Bias enable clamps
+   Clamping the core nodes to vss in power-down left one device a few microvolts over 3.6 V
+   after any coupling while clamped. Power-down now opens the core loop with an NMOS under one
+   resistor, and the bias logic, its checks and the vcm buffer run on an internal rail.
+
+Bias reference below vss
+   The bandgap reference dipped below vss at start-up. A cascode with its gate on vss and
+   100 fF on its source hold it, and the start-up kick now ends on the reference.
+
 OTA at enable
    The PMOS sources turned on before the tail, the fold nodes jumped to vdda and dragged the
    cascode bias to 3.75 V. 1 pF from vbpc to vdda holds it. In power-down the outputs are held

@@ -23,7 +23,7 @@ def run(capsys, *arguments):
 # known answer
 
 def test_known_case(capsys):
-    code, out = run(capsys, CASES / "stress.raw", CASES / "stress_deck.sp", "--under", "xdut")
+    code, out = run(capsys, CASES / "stress_case.txt", CASES / "stress_deck.sp", "--under", "xdut")
     assert code == 0
     assert "stress_devices = 2" in out
     assert "stress_v = 3.0000" in out
@@ -75,13 +75,13 @@ def test_missing_raw_fails(capsys, tmp_path):
 
 def test_garbled_raw_fails(capsys, tmp_path):
     broken = tmp_path / "broken.raw"
-    broken.write_text((CASES / "stress.raw").read_text()[:-40])
+    broken.write_text((CASES / "stress_case.txt").read_text()[:-40])
     code, out = run(capsys, broken, CASES / "stress_deck.sp", "--under", "xdut")
     assert code == 1 and "Error" in out
 
 
 def test_missing_node_fails(capsys, tmp_path):
-    text = (CASES / "stress.raw").read_text().replace("v(xdut.xa.mid)", "v(other)")
+    text = (CASES / "stress_case.txt").read_text().replace("v(xdut.xa.mid)", "v(other)")
     partial = tmp_path / "partial.raw"
     partial.write_text(text)
     code, out = run(capsys, partial, CASES / "stress_deck.sp", "--under", "xdut")
@@ -89,14 +89,14 @@ def test_missing_node_fails(capsys, tmp_path):
 
 
 def test_unknown_instance_fails(capsys):
-    code, out = run(capsys, CASES / "stress.raw", CASES / "stress_deck.sp", "--under", "xnone")
+    code, out = run(capsys, CASES / "stress_case.txt", CASES / "stress_deck.sp", "--under", "xnone")
     assert code == 1 and "Error" in out
 
 
 def test_wrong_port_count_fails(capsys, tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text((CASES / "stress_deck.sp").read_text().replace("xa p q vss inner", "xa p q inner"))
-    code, out = run(capsys, CASES / "stress.raw", deck, "--under", "xdut")
+    code, out = run(capsys, CASES / "stress_case.txt", deck, "--under", "xdut")
     assert code == 1 and "ports" in out
 
 
@@ -122,5 +122,5 @@ def test_save_cards(capsys):
 
 
 def test_raw_without_netlist_fails(capsys):
-    code, out = run(capsys, CASES / "stress.raw", "--under", "xdut")
+    code, out = run(capsys, CASES / "stress_case.txt", "--under", "xdut")
     assert code == 1 and "no netlist" in out

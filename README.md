@@ -66,21 +66,20 @@ The macro has the ports below. Analog ports refer to vss, which is the substrate
 The table lists every row of the locked limits and the project's own rows. Figures are
 the worst over the corners that the row runs at, from the schematic with estimated wire
 loads, unless the row says otherwise. Run A is `signoff run signoff/isense.toml` at commit
-6458dc2 (2026-12-19). Run B is `signoff sim signoff/isense.toml wake` at each corner after
-the wake bench gained its clock and enable wire loads, since run A stopped at ff_hot there.
-No figure comes from the model or from an extracted layout yet.
+3769a53 (2026-12-19), as CI runs it in a fresh clone. No figure comes from the model or
+from an extracted layout yet.
 
 | row | limit | worst | at | run | source |
 |---|---|---|---|---|---|
 | function_tt | at most 6.75 mV | 0.630 mV | tt | A | schematic |
 | function | at most 6.75 mV | 0.843 mV | ss_cold | A | schematic |
 | device_stress | at most 3.6 V | 3.600 V | ff_hot | A | schematic |
-| hold_disturbance | at most 3 mV, extracted core | 5.0e-7 mV | ss_cold | A | schematic (core not drawn) |
+| hold_disturbance | at most 3 mV, extracted core | 1.3e-6 mV | ss_cold | A | schematic (core not drawn) |
 | gain | 5.88 to 6.12 | 5.9881 to 5.9890 | all | A | schematic |
 | settling | at most 400 ns, extracted core | 185.8 ns | ss_cold | A | schematic (core not drawn) |
 | noise | at most 150 uV rms | 60.1 uV | tt | A | schematic, .noise estimate |
-| wake_time | at most 5 us | 4.00 us | all | B | schematic |
-| wake_error | at most 1% | 0.0002% | all | B | schematic |
+| wake_time | at most 5 us | 4.00 us | ss_cold | A | schematic |
+| wake_error | at most 1% | 0.0002% | ff_hot | A | schematic |
 | active_current | at most 500 uA | 199.5 uA | tt | A | schematic |
 | powerdown_current | at most 1 uA | 0.379 uA | ff_hot | A | schematic |
 | model_agreement | at most 3 mV | not built | | | open |
@@ -89,8 +88,8 @@ No figure comes from the model or from an extracted layout yet.
 | startup | at most 2 us | 0.27 us | ss_cold | A | schematic |
 | logic_bench, logic_reset | 0 | not built | | | open |
 | flow rows (violations, derate, four slacks) | as locked | not built | | | open |
-| offset (stretch) | within 8 mV, mean and 3 sigma | -1.55 to 1.44 mV, 28 of 30 samples | tt | A | schematic |
-| dip_disturbance (stretch) | at most 1 mV | 3.3e-7 mV at tt only | tt | A | schematic |
+| offset (stretch) | within 8 mV, mean and 3 sigma | -1.51 to 1.35 mV, 30 samples | tt | A | schematic |
+| dip_disturbance (stretch) | at most 1 mV | 4.6e-8 mV, ss_cold not measured | tt | A | schematic |
 | sampling_instant (own) | at most 10 ns | 3.2 ns | ss_cold | A | schematic |
 | ramp_ready_valid (own) | 0 reads | 0 | ss_cold | A | schematic |
 | nocore_current (own) | at most 1 uA | 0.034 uA | ff_hot | A | schematic |
