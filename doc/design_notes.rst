@@ -175,3 +175,10 @@ Mismatch samples without an operating point
 Wake from zero charge
    An operating point with the second channel's rails at 0 V did not converge. The wake bench
    starts from zero charge without one, and the power-down channel settles for 3 us before en.
+
+Ready at the start of the wake bench
+   Read from the wake bench's waveforms: starting every node at 0 V lets ready flick high for
+   a few nanoseconds at t = 0 in the power-down channel, before the reset has cleared the
+   flops, and on the zero-charge channel's rising vcore it reaches 0.3 V, below the logic
+   threshold. The ready edge is therefore measured after en rises. Both outputs then rise one
+   clk edge after run, with the held output already settled.
