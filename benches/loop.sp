@@ -38,7 +38,7 @@ vpreb   pre_b  0 dc {vdd}
 * ======================================================================
 xota    inp  inn  outp outn cmcota vbcm ib vdda 0 ota
 * SC CMFB as its continuous equivalent, switches of the phase held on
-xcmfb   outp outn cmcfb vbcm vcm phi1 phi1_b phi2 phi2_b pre pre_b vdda 0 cmfb
+xcmfb   outp outn cmcfb vbcm vcm vdda phi1 phi1_b phi2 phi2_b pre pre_b vdda 0 cmfb
 
 * next-stage load
 cloadp  outp 0 1p

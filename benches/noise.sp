@@ -25,19 +25,14 @@ vphi1b  phi1_b   0  0
 vphi2b  phi2_b   0  {vdd}
 
 * channel cells
-xbias   vdda ib ok vcm vdda 0  bias
-xdrvp   phi1 phi1c vdda outer_p inner_p clamp_p vdrv_p vdda 0  tdrive
-xdrvn   phi1 phi1c vdda outer_n inner_n clamp_n vdrv_n vdda 0  tdrive
-xtsp    ks hp outer_p inner_p clamp_p 0  tswitch
-xtsn    sw hn outer_n inner_n clamp_n 0  tswitch
+xbias   vdda ib ok vcm vwell vdda 0  bias
+xcore   ks sw hp hn xp xn outp outn phi1 phi1c vdda vdrv_p vdrv_n vdda 0  core
 xrefp   hp phi2 vdrv_p 0  refsw
 xrefn   hn phi2 vdrv_n 0  refsw
-xhold   hp xp hn xn  holdcap
-xfb     xp outp xn outn  fbcap
-xazp    xp outp phi1e_b vdda  azsw
-xazn    xn outn phi1e_b vdda  azsw
+xazp    xp outp phi1e_b vwell  azsw
+xazn    xn outn phi1e_b vwell  azsw
 xota    xn xp outp outn cmc vbcm ib vdda 0  ota
-xcmfb   outp outn cmc vbcm vcm phi1 phi1_b phi2 phi2_b 0 vdda vdda 0  cmfb
+xcmfb   outp outn cmc vbcm vcm vwell phi1 phi1_b phi2 phi2_b 0 vdda vdda 0  cmfb
 rdcp    xp outp  1e9
 rdcn    xn outn  1e9
 rdccm   cmc vbcm 1e9

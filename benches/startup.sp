@@ -9,7 +9,7 @@
 vdd1    vdd1    0      {vdd}
 ven1    en1_s   0      pwl(0 0 1u 0 1.002u {vdd})
 ren1    en1_s   en1    1k
-xbias1  en1     ib1    ok1     vcm1  vdd1  0  bias
+xbias1  en1     ib1    ok1     vcm1  vwell1  vdd1  0  bias
 
 * OTA side of ib, a diode-connected PMOS to vdda
 vib1    vdd1    ib1_s  0
@@ -24,7 +24,7 @@ vdd2    vdd2    0      pwl(0 0 1u 0 21u {vdd})
 * en comes from an inverter on the ramping rail with its input low
 xenp    en2     0      vdd2    vdd2  sg13_hv_pmos  w=2u  l=0.45u  ng=1
 xenn    en2     0      0       0     sg13_hv_nmos  w=1u  l=0.45u  ng=1
-xbias2  en2     ib2    ok2     vcm2  vdd2  0  bias
+xbias2  en2     ib2    ok2     vcm2  vwell2  vdd2  0  bias
 
 vib2    vdd2    ib2_s  0
 xload2  ib2     ib2    ib2_s   vdd2  sg13_hv_pmos  w=4u  l=1u  ng=1

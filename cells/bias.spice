@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * bias.spice  constant-gm bias, vcm reference, start-up, bias_ok
 * ----------------------------------------------------------------------
-.subckt bias en ib bias_ok vcm vdda vss
+.subckt bias en ib bias_ok vcm vwell vdda vss
 
 * ======================================================================
 * Local rail and enable
@@ -101,6 +101,16 @@ xma    da    vref  tail    vss     sg13_hv_nmos  w=5u   l=1u     ng=1   $ one un
 xmb    vcm   vcm   tail    vss     sg13_hv_nmos  w=15u  l=1u     ng=3   $ three units
 xmpa   da    da    vlocal  vlocal  sg13_hv_pmos  w=4u   l=4u     ng=1   $ one unit
 xmpb   vcm   da    vlocal  vlocal  sg13_hv_pmos  w=12u  l=4u     ng=3   $ three units
+
+* ======================================================================
+* Well rail of the autozero and CMFB switches
+* ======================================================================
+* A PMOS follower of vcm sits one threshold above it, just over the
+* highest output. It sinks the kicks of the switch gates, and a copy of
+* the core current lifts it back. In power-down both are off.
+xwsrc   vwell  d2   vdda   vdda   sg13_hv_pmos  w=4u   l=2u    ng=1   $ copy of xm3, 10 uA at tt
+xwfol   vss    vcm  vwell  vwell  sg13_hv_pmos  w=20u  l=0.5u  ng=4   $ wide, Vsg near its threshold
+xwcap   vwell  vss  cap_cmim                    w=36u  l=36u          $ 2 pF
 
 * ======================================================================
 * Start-up

@@ -9,24 +9,21 @@ xlsen   bias_en    en_h   vcore  vdda  vss  lshift
 xlsrun  run        run_h  vcore  vdda  vss  lshift
 
 * bias and its ready flag
-xbias   en_h  ib  bias_ok_h  vcm  vdda  vss  bias
+xbias   en_h  ib  bias_ok_h  vcm  vwell  vdda  vss  bias
 xdsok   bias_ok_h  bias_ok  vcore  vdda  vss  dshift
 
 * phases
 xphase  clk_h  run_h  en_h  phi1e_b  phi1  phi1_b  phi1c  phi2  phi2_b  pre  pre_b  vdda  vss  phasegen
 
-* T-switches and their drivers, one set for each input
-xdrvp   phi1  phi1c  en_h  outer_p  inner_p  clamp_p  vdrv_p  vdda  vss  tdrive
-xdrvn   phi1  phi1c  en_h  outer_n  inner_n  clamp_n  vdrv_n  vdda  vss  tdrive
-xtsp    ks  hp  outer_p  inner_p  clamp_p  vss  tswitch
-xtsn    sw  hn  outer_n  inner_n  clamp_n  vss  tswitch
+* T-switches, drivers and capacitors
+xcore   ks  sw  hp  hn  xp  xn  outp  outn  phi1  phi1c  en_h  vdrv_p  vdrv_n  vdda  vss  core
 
 * hold-node switches
 xrefp   hp  phi2  vdrv_p  vss  refsw
 xrefn   hn  phi2  vdrv_n  vss  refsw
 
-* gain stage
-xgain   hp  hn  outp  outn  phi1e_b  phi1  phi1_b  phi2  phi2_b  pre  pre_b  ib  vcm  vdda  vss  gainstage
+* amplifier
+xgain   xp  xn  outp  outn  phi1e_b  phi1  phi1_b  phi2  phi2_b  pre  pre_b  ib  vcm  vwell  vdda  vss  gainstage
 
 * wire estimates
 * Phase lines cross the macro, about 300 um of Metal2 each, until the top is drawn.
@@ -34,7 +31,5 @@ cwphi1e  phi1e_b  0  30f
 cwphi1   phi1     0  30f
 cwphi1c  phi1c    0  30f
 cwphi2   phi2     0  30f
-cwks     ks       0  20f
-cwsw     sw       0  20f
 
 .ends channel

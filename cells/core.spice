@@ -1,0 +1,28 @@
+* ----------------------------------------------------------------------
+* core.spice  drawn core: T-switches, drivers and hold capacitors
+* ----------------------------------------------------------------------
+.subckt core ks sw hp hn xp xn outp outn phi1 phi1c en vdrv_p vdrv_n vdda vss
+
+* drivers, one vdrv rail each
+xdrvp  phi1  phi1c  en  outer_p  inner_p  clamp_p  vdrv_p  vdda  vss  tdrive
+xdrvn  phi1  phi1c  en  outer_n  inner_n  clamp_n  vdrv_n  vdda  vss  tdrive
+
+* T-switches
+xtsp   ks  hp  outer_p  inner_p  clamp_p  vss  tswitch
+xtsn   sw  hn  outer_n  inner_n  clamp_n  vss  tswitch
+
+* hold and feedback capacitors
+xcap   hp  xp  hn  xn  outp  outn  holdcap
+
+* coupling estimates
+* They sit on the sw side only, because equal estimates on both top plates
+* would cancel in the differential output. They stand until the core is
+* extracted.
+cesxn   sw   xn   0.3f
+cesxhn  sw   hn   5f
+cwhp    hp   vss  25f
+cwhn    hn   vss  25f
+cwks    ks   vss  20f
+cwsw    sw   vss  20f
+
+.ends core
