@@ -6,7 +6,7 @@ CONFIG  := signoff/isense.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all build main test pytest signoff pending clean
+.PHONY: all build main test pytest signoff pending clean layout layout-plot
 
 all: main
 
@@ -30,6 +30,23 @@ build/channel.save: benches/stress.py benches/harness.inc $(wildcard cells/*.spi
 main: build
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 	$(PYTHON) benches/plot_channel.py build/signoff/isense.sim.channel $(CORNER) build/held_output.png
+
+# ======================================================================
+# Layout of the core
+# ======================================================================
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd output=$@
+
+layout-plot: doc/core_layout.png
+
+doc/core_layout.png: layout/plot_core.py build/gds/core.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot_core.py -rd gds=build/gds/core.gds -rd png=$@
 
 # ======================================================================
 # Tests

@@ -14,15 +14,4 @@ xtsn   sw  hn  outer_n  inner_n  clamp_n  vss  tswitch
 * hold and feedback capacitors
 xcap   hp  xp  hn  xn  outp  outn  holdcap
 
-* coupling estimates
-* They sit on the sw side only, because equal estimates on both top plates
-* would cancel in the differential output. They stand until the core is
-* extracted.
-cesxn   sw   xn   0.3f
-cesxhn  sw   hn   5f
-cwhp    hp   vss  25f
-cwhn    hn   vss  25f
-cwks    ks   vss  20f
-cwsw    sw   vss  20f
-
 .ends core
