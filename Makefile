@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 CONFIG  := signoff/isense.toml
+CONFIGS := signoff/core.toml signoff/isense.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
@@ -16,12 +17,17 @@ include rtl/logic.mk
 # Build
 # ======================================================================
 
-build: logic build/channel.save
+build: logic layout build/channel.save
+
+# extracted core, whose flat net names the benches save
+build/extracted/core.spice: build/gds/core.gds signoff/core.toml $(wildcard cells/*.spice)
+	signoff extract signoff/core.toml core
 
 # hv terminals that the channel bench saves for its stress figure
-build/channel.save: benches/stress.py benches/harness.inc $(wildcard cells/*.spice)
+# The extracted core comes last, so its definition replaces the schematic's.
+build/channel.save: benches/stress.py benches/harness.inc $(wildcard cells/*.spice) build/extracted/core.spice
 	@mkdir -p $(@D)
-	$(PYTHON) benches/stress.py --save benches/harness.inc cells/*.spice --under xdut > $@
+	$(PYTHON) benches/stress.py --save benches/harness.inc cells/*.spice build/extracted/core.spice --under xdut > $@
 
 # ======================================================================
 # Main job: channel bench at one corner, with its held-output plot
@@ -58,7 +64,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -182,3 +182,25 @@ Ready at the start of the wake bench
    flops, and on the zero-charge channel's rising vcore it reaches 0.3 V, below the logic
    threshold. The ready edge is therefore measured after en rises. Both outputs then rise one
    clk edge after run, with the held output already settled.
+
+1.8 Drawn core
+--------------
+
+Minimum metal area in via stacks
+   Stacked vias left lone 0.29 um pads on Metal3 and Metal4, 0.084 um2 against the
+   0.144 um2 minimum (M2.d to M4.d). Via pads on Metal2 to Metal5 are 0.38 um.
+
+TopMetal1 notch at the dummies
+   The dummies' TopVia1 pads stood 0.12 um out of their vss tabs (TM1.b). The vias sit
+   0.82 um inside the tab.
+
+TopMetal2 slits over the array
+   The kit's extra rules flag any 30 um solid square of TopMetal2, over the MIM too
+   (Slt.c.TM2), and any slit edge longer than 20 um (Slt.b). Slits run in every gap between
+   units, at most 19 um long, 0.5 um clear of the xp and xn metal and 1 um from TopVia2.
+
+A planted fault that stopped the track bench
+   The track bench first checked the core's own gate levels as preconditions, so the clamp
+   fault stopped the run in place of failing a row. The bench checks only the stimulus that
+   it applies, takes the time constant against the settled level of hp and reports the error
+   against ks as a figure of its own.

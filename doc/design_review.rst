@@ -101,3 +101,110 @@ case, its severity, the fix and the run that covers it.
      - Constant-gm bias holding gm within 15%; slewing is checked at ss_cold, headroom and gain
        at ff_hot.
      - rows stability, settling and gain at those corners
+
+2. Second round
+===============
+
+The landed first cut was simulated at its corners and at crossings of the ranges, and the
+changed plan (one drawn core, coupling estimates, the well rail of the autozero switches, a CPU
+budget for every bench) was reviewed again by a reviewer who had no part in it. No limit was
+eased. The table lists each failing case with its fix and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At ss, -40 C, vdda 3.6 V, the autozero PMOS with its n-well on vdda and its gate at the
+       0.15 V floor read 135 to 299 kohm, so the autozero never closed and the channel error
+       reached 27.7 mV. The CMFB refresh PMOS read 3 to 9 Mohm.
+     - serious
+     - The autozero and CMFB PMOS switches sit in an n-well on vwell, a rail one PMOS threshold
+       above vcm that the bias cell drives.
+     - AZSW_ROWS; row function at 3.6 V on ss_cold
+   * - R16
+     - At ss, -40 C, 3.6 V the stack node between xop1 and xop2 of the bias cell floated to
+       -1.05 V and was kicked to -1.28 V after en, 3.81 V across xop1.
+     - serious
+     - BIAS_FIX
+     - row device_stress at 3.6 V on ss_cold
+   * - R17
+     - In power-down at ff_hot vdrv crept to 3.53 V with the clamps on, so a -0.8 V dip put
+       3.71 V from a clamp gate to its drain. Stress was judged on the channel bench only.
+     - serious
+     - vdrv is cut from vdda and pulled to vss in power-down. Stress is judged on the hold,
+       dip, power-down and wake benches.
+     - rows powerdown_vdrv, vdrv_powerdown (core), hold_stress, dip_stress, powerdown_stress,
+       wake_stress
+   * - R18
+     - Nothing in the schematic coupled sw to the top plates, so the held disturbance read
+       1e-6 mV and could not fail. The bench's sw reached only 3.38 to 3.41 V, and -0.46 V at
+       ff_hot, unchecked.
+     - serious
+     - The core is one drawn cell with both T-switches, the array and their routes, and every
+       bench simulates its extraction. The hold, dip and power-down benches fail unless sw
+       reaches its dip and 3.6 V within 20 mV.
+     - rows hold_disturbance (extracted core), coupling_sw_xp, coupling_sw_xn, hold_sw_low,
+       hold_sw_high, dip_sw_low, dip_sw_high
+   * - R19
+     - A 10 um TopMetal2 sw strap over three xn units adds about 3.8 fF, which the core's own
+       extraction would not see.
+     - serious
+     - A slotted vss plate on TopMetal2 covers the array and the top-plate routes inside the
+       core, and the abstract keeps TopMetal2 out over the core.
+     - core extraction (coupling rows)
+   * - R20
+     - The first cut's sign-off spent about 300 CPU-minutes on idle cores, against 240 for a
+       30 minute run on 8 cores.
+     - serious
+     - A CPU budget for every bench, benches shortened before more is added.
+     - CPU table of the README
+   * - R21
+     - The noise bench read the sampled term at 43.4 uV, under 2kT/Cs, and replaced it by that
+       constant, which dropped the OTA's autozero noise.
+     - minor
+     - NOISE_FIX
+     - row noise and NOISE_ROWS
+   * - R22
+     - The loop bench took ib, vcm and vdrv from bench sources, its phases from behavioural
+       sources, and its switches were a quarter of the cells' size.
+     - minor
+     - The loop bench uses the bias cell, the core, refsw, azsw, ota and cmfb themselves.
+     - rows stability, cm_stability, LOOP_VCM_ROW
+   * - R23
+     - Five figures of the phasegen bench were printed and judged by nothing. The ramp bench's
+       count of invalid reads was zero also when ready never rose. The start-up bench clamped
+       its ramp case to zero.
+     - minor
+     - Rows for every printed figure, a count of reads with ready high, measured start-up
+       times of the reference current and of vcm.
+     - rows hold_node_release, track_after_reset, precharge_phases, idle_phases,
+       powerdown_phases, ramp_ready_reads, STARTUP_ROWS
+   * - R24
+     - The power-down current was measured from power-up only.
+     - minor
+     - The bench also measures it after an enable and disable cycle.
+     - row powerdown_current
+   * - R25
+     - With en rising at some phases of clk, the transient stopped with a time step too small at
+       the bias PNP 80 to 90 ns after a rising clk edge.
+     - minor
+     - EN_PHASE_FIX
+     - wake bench with en at several phases, rows wake_time and wake_error
+   * - R26
+     - The stress measurement's reversed-order test repeated the first case, and an unknown
+       subcircuit was skipped silently.
+     - minor
+     - A reversed-order case that can fail, and an unknown subcircuit is an error.
+     - unit tests of the stress measurement
+
+R4 is now covered by row hold_disturbance on the extracted core, with the core's coupling rows
+bounding C(sw to xp) and C(sw to xn). R10 is covered by the drawn core: the autozero switches
+are PMOS, so xp and xn touch no n+ junction, and each outer T-switch device sits in a p+ ring
+to vss inside an n-well ring to vdda. No simulation covers the substrate current itself,
+because ngspice models no minority carriers.
