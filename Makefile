@@ -18,10 +18,14 @@ include rtl/logic.mk
 
 build: logic build/channel.save
 
-# hv terminals that the channel bench saves for its stress figure
-build/channel.save: benches/stress.py benches/harness.inc $(wildcard cells/*.spice)
+# hv terminals that the benches save for their stress figures
+# Once the core has its layout key, its extraction is simulated flat, with its
+# nets named as in the schematic and '/' turned into '_', so they are saved so.
+CORE_FLAT := $(shell sed -n '/^name *= *"core"/,/^\[/p' $(CONFIG) | grep -q '^layout' && echo --flat core)
+
+build/channel.save: benches/stress.py benches/harness.inc $(wildcard cells/*.spice) $(CONFIG)
 	@mkdir -p $(@D)
-	$(PYTHON) benches/stress.py --save benches/harness.inc cells/*.spice --under xdut > $@
+	$(PYTHON) benches/stress.py --save benches/harness.inc cells/*.spice --under xdut $(CORE_FLAT) > $@
 
 # ======================================================================
 # Main job: channel bench at one corner, with its held-output plot

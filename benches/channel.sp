@@ -1,4 +1,7 @@
-* channel.sp  whole sense channel with the power stage, 9 held samples
+* whole sense channel with the power stage
+* ----------------------------------------------------------------------
+* channel.sp  whole sense channel with the power stage
+* ----------------------------------------------------------------------
 
 * ======================================================================
 * Circuit
@@ -8,26 +11,30 @@
 .include clock.inc
 .include powerstage.inc
 
-* converter
-* The output is held where the low-side current at the hold edge is about 10 mA, then
-* ramped so that the current stays positive through every dead time up to 150 mV. The
-* ramp ends lower on the slow rail, where the cold switch has less resistance.
-.param vout_end = {vdd < 3.1 ? -0.7 : (vdd > 3.5 ? -0.3 : -0.45)}
-vhsg    hs_src  0  pulse(0.3 3.6 20n 2n 2n 518n 1u)
-vlsg    ls_src  0  pulse(0 3.3 40n 2n 2n 478n 1u)
-vout    out     0  pwl(0 3.19  2n 3.19  4n 1.52  3.6u 1.52  11.6u {vout_end})
-xpower  ks sw hs_src ls_src out  powerstage
-
-* enable on vcore
-ven     en_src  0  pwl(0 0 200n 0 202n {vcore})
+* ======================================================================
+* Stimulus
+* ======================================================================
+* enable and sequencer RTL
+ven     en_src  0  pwl(0 0 500n 0 502n {vcore})
 xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
 
+* converter
+* The output holds the low-side current at the hold edge near 10 mA, then ramps
+* it so that the input reaches about 150 mV at the last hold edge. The ramp ends
+* lower on the slow rail, where the cold switch has less resistance. The run
+* starts in the dead time after a high phase, with the current of that phase.
+.param vout_end = {vdd < 3.1 ? -0.62 : (vdd > 3.5 ? -0.12 : -0.32)}
+vhsg    hs_src  0  pulse(3.6 0.3 540n 2n 2n 478n 1u)
+vlsg    ls_src  0  pulse(0 3.3 40n 2n 2n 478n 1u)
+vout    out     0  pwl(0 1.52  3.6u 1.52  9.6u {vout_end})
+xpower  ks sw hs_src ls_src out  powerstage
+.param  inductor_start = 0.11
+
 * saved nodes
-* Only the hv terminals of the channel and the measured nodes, to keep the raw file small.
+* The hv terminals of the channel for its stress figure, and the measured nodes
 .include ../build/channel.save
 .save v(ks) v(sw) v(outp) v(outn) v(clk) v(vdda) v(vcore) v(xdut.phi1e_b)
-
-.tran 1n 12u
+.tran 2n 9.92u uic
 
 * ======================================================================
 * Measurements
@@ -38,14 +45,14 @@ run
 write channel.raw
 
 let failed = 0
-let half = mean(v(vcore))/2
-let half_a = mean(v(vdda))/2
+let half = vecmax(v(vcore))/2
+let half_a = vecmax(v(vdda))/2
 let held = v(outp) - v(outn)
 let input = v(ks) - v(sw)
 
 * held output against the input at each hold edge
 let k = 3
-while k <= 11
+while k <= 9
   let t_hold = k*1u + 501n
   let t_read = t_hold + 400n
   let vin = -1
@@ -56,8 +63,7 @@ while k <= 11
     let failed = 1
   end
   let error_mv = abs(vheld/6 - vin)/1m
-  let input_mv = vin/1m
-  print input_mv error_mv
+  print error_mv
   let k = k + 1
 end
 

@@ -1,4 +1,7 @@
+* held output against DC inputs from 0 to 150 mV
+* ----------------------------------------------------------------------
 * gain.sp  held output against DC inputs from 0 to 150 mV
+* ----------------------------------------------------------------------
 
 * ======================================================================
 * Circuit
@@ -7,20 +10,24 @@
 .include sequencer_rtl.inc
 .include clock.inc
 
-* enable on vcore
-ven     en_src  0  pwl(0 0 200n 0 202n {vcore})
+* ======================================================================
+* Stimulus
+* ======================================================================
+* enable and sequencer RTL
+ven     en_src  0  pwl(0 0 500n 0 502n {vcore})
 xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
 
 * inputs
-* DC levels through 0.5 ohm, each held over one track; sw steps in the hold after each read.
+* DC levels through 0.5 ohm, each held over one track; sw steps in the hold after
+* each read. The low and the full-scale level bound the range; the channel bench
+* covers the levels between.
 vks     ks_src  0  0
-vsw     sw_src  0  pwl(0 0  3.92u 0  3.94u -25m  4.92u -25m  4.94u -50m  5.92u -50m  5.94u -75m
-+                         6.92u -75m  6.94u -100m  7.92u -100m  7.94u -125m  8.92u -125m  8.94u -150m)
+vsw     sw_src  0  pwl(0 0  3.92u 0  3.94u -25m  4.92u -25m  4.94u -150m)
 rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
-.save v(ks) v(sw) v(outp) v(outn)
-.tran 1n 10u
+.save v(ks) v(sw) v(outp) v(outn) v(run) v(vcore)
+.tran 5n 5.92u uic
 
 * ======================================================================
 * Measurements
@@ -33,7 +40,14 @@ let failed = 0
 let held = v(outp) - v(outn)
 let input = v(ks) - v(sw)
 
-* 0 mV point
+* 0 mV point, a held sample once run is high
+let half = vecmax(v(vcore))/2
+let flag = -1
+meas tran flag find v(run) at=3.5u
+if flag = -1 or flag lt half
+  echo "Error: run was not high at the first hold edge"
+  let failed = 1
+end
 let vin0 = -1
 let vheld0 = -1
 meas tran vin0   find input at=3.501u
@@ -44,7 +58,7 @@ end
 
 * each step against the 0 mV point
 let k = 4
-while k <= 9
+while k <= 5
   let t_hold = k*1u + 501n
   let t_read = t_hold + 400n
   let vin = -1
@@ -54,9 +68,8 @@ while k <= 9
   if vin = -1 or vheld = -1
     let failed = 1
   end
-  let input_mv = vin/1m
   let gain = (vheld - vheld0)/(vin - vin0)
-  print input_mv gain
+  print gain
   let k = k + 1
 end
 

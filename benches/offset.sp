@@ -1,27 +1,23 @@
-* offset.sp  input-referred offset at 0 mV, one mismatch sample a run
+* input-referred offset at 0 mV, one mismatch sample a run
+* ----------------------------------------------------------------------
+* offset.sp  input-referred offset at 0 mV, one mismatch sample
+* ----------------------------------------------------------------------
 
 * ======================================================================
 * Circuit
 * ======================================================================
-.include ../cells/channel.spice
-.include ../cells/gainstage.spice
+* The harness starts every node at 0 V, so no sample needs an operating point,
+* which some mismatch samples did not find.
+.include harness.inc
 .include sequencer_rtl.inc
 .include clock.inc
 
-* Every node starts at 0 V and the rails ramp up in 0.5 us. Some mismatch
-* samples found no operating point, and this start needs none.
-vdda    vdda   0  pwl(0 0 0.5u {vdd})
-vcore   vcore  0  pwl(0 0 0.5u {vcore})
-vrst    rst_src  0  pwl(0 0 0.6u 0 0.602u {vcore})
-ven     en_src   0  pwl(0 0 0.7u 0 0.702u {vcore})
-rrst    rst_src  rst_n  100
-ren     en_src   en     100
-
-* channel and sequencer
+* ======================================================================
+* Stimulus
+* ======================================================================
+* enable and sequencer RTL
+ven     en_src  0  pwl(0 0 500n 0 502n {vcore})
 xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
-xdut    ks sw outp outn clk_gated bias_en run bias_ok vdda vcore 0  channel
-cloadp  outp  0  1p
-cloadn  outn  0  1p
 
 * 0 mV input through 0.5 ohm
 vks     ks_src  0  0
@@ -29,9 +25,8 @@ vsw     sw_src  0  0
 rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
-.option rshunt=1e12
-.save v(outp) v(outn)
-.tran 1n 5u uic
+.save v(outp) v(outn) v(run) v(vcore)
+.tran 10n 3.92u uic
 
 * ======================================================================
 * Measurements
@@ -40,14 +35,29 @@ rsw     sw_src  sw  0.5
 set num_threads=1
 run
 
+let failed = 0
+let half = vecmax(v(vcore))/2
+
+* the hold edge at 3.5 us takes a valid sample
+let flag = -1
+meas tran flag find v(run) at=3.5u
+if flag = -1 or flag lt half
+  echo "Error: run was not high at the hold edge"
+  let failed = 1
+end
+
 let held = v(outp) - v(outn)
 let offset = -9
-meas tran offset find held at=4.901u
+meas tran offset find held at=3.901u
 if offset = -9
-  echo "Error: the offset measurement failed"
-  quit 1
+  let failed = 1
 end
 let offset_mv = offset/6/1m
 print offset_mv
+
+if failed
+  echo "Error: an offset measurement failed"
+  quit 1
+end
 .endc
 .end

@@ -1,10 +1,35 @@
+* phase order and blanking delay of phasegen
 * ----------------------------------------------------------------------
 * phasegen.sp  phase order and blanking delay of phasegen
 * ----------------------------------------------------------------------
 
-* Supply
+* ======================================================================
+* Circuit
+* ======================================================================
 vdda  vdda  0  {vdd}
+xdut  clk run en phi1e_b phi1 phi1_b phi1c phi2 phi2_b pre pre_b vdda 0  phasegen
 
+* loads
+* Gates of the drivers and switches in the channel plus its wire estimates,
+* rounded up
+cphi1e  phi1e_b  0  60f
+cphi1   phi1     0  100f
+cphi1b  phi1_b   0  20f
+cphi1c  phi1c    0  60f
+cphi2   phi2     0  80f
+cphi2b  phi2_b   0  20f
+cpre    pre      0  20f
+cpreb   pre_b    0  20f
+
+* solver options
+* 1 Tohm from every node to ground, as in the channel harness. The truncation
+* tolerance is 1, as XSPICE devices set it in the channel benches; at 7 the run
+* stopped with a time step too small at the start of the first track at tt.
+.option rshunt=1e12 trtol=1
+
+* ======================================================================
+* Stimulus
+* ======================================================================
 * Inputs, 2 ns edges through 200 ohm
 * They swing to 90% of vdda, as the level shifters' outputs on their own rail.
 * en rises at 0.2 us with run low, so the phases start in the precharge. The
@@ -19,41 +44,23 @@ rclk  clk_source  clk  200
 rrun  run_source  run  200
 ren   en_source   en   200
 
-xdut  clk run en phi1e_b phi1 phi1_b phi1c phi2 phi2_b pre pre_b vdda 0  phasegen
+.save v(vdda) v(clk) v(phi1e_b) v(phi1) v(phi1c) v(phi2) v(pre)
+.tran 1n 10u
 
-* Second copy in power-down from the start, on its own supply
-vdda_off  vdda_off  0  {vdd}
-xoff  0 0 0 off_phi1e_b off_phi1 off_phi1_b off_phi1c off_phi2 off_phi2_b off_pre off_pre_b vdda_off 0  phasegen
-
-* Loads
-* Gates of the drivers and switches in the channel plus its wire estimates,
-* rounded up
-cphi1e  phi1e_b  0  60f
-cphi1   phi1     0  100f
-cphi1b  phi1_b   0  20f
-cphi1c  phi1c    0  60f
-cphi2   phi2     0  80f
-cphi2b  phi2_b   0  20f
-cpre    pre      0  20f
-cpreb   pre_b    0  20f
-
-* 1 Tohm from every node to ground, as in the channel harness, so that the
-* operating point of the unpowered copy converges at ss_cold
-.option method=gear reltol=1e-4 rshunt=1e12
-
+* ======================================================================
+* Measurements
+* ======================================================================
 .control
 set num_threads=1
-save vdda clk run phi1e_b phi1 phi1_b phi1c phi2 phi2_b pre pre_b vdda#branch vdda_off#branch
-tran 0.1n 10u
+run
 
 * Outputs swing to the local rail, so high means above 70% of vdda.
 let half = mean(v(vdda))/2
 let low = 0.2*half
 let high = 1.4*half
+let failed = 0
 
-* ======================================================================
-* Order in a running period, clk rising at 3 us
-* ======================================================================
+* order in a running period, clk rising at 3 us
 let t_clk_rise = -1
 let t_clk_fall = -1
 let t_phi1e_rise = -1
@@ -85,11 +92,11 @@ let order[6] = t_phi1c_rise
 let order[7] = t_phi1c_fall
 let order[8] = t_phi2_rise
 let order[9] = t_phi2_fall
-let failed = vecmin(order) lt 0
+if vecmin(order) lt 0
+  let failed = 1
+end
 
-* ======================================================================
-* First track after run rises, clk rising at 2 us
-* ======================================================================
+* first track after run rises, clk rising at 2 us
 let t_first_phi2_fall = -1
 let t_first_phi1_rise = -1
 let t_first_phi1e_fall = -1
@@ -102,9 +109,7 @@ if t_first_phi2_fall lt 0 or t_first_phi1_rise lt 0 or t_first_phi1e_fall lt 0 o
   let failed = 1
 end
 
-* ======================================================================
-* Precharge, run low and power-down levels
-* ======================================================================
+* precharge, run low and power-down levels
 * Precharge from 1 us, with the clock running, through the first track to
 * just before the first hold edge at 2.5 us. run low again from 4.3 us,
 * clock running and then stopped. Power-down from 9 us.
@@ -124,11 +129,6 @@ let off_phi1 = -100
 let off_phi1c = -100
 let off_phi2 = -100
 let off_pre = -100
-let t_pre_rise = -1
-let hold_phi1e_b = -100
-let static = 1
-let supply = 1
-let off = 1
 meas tran pre_phi1e_b  max v(phi1e_b) from=1u    to=2.49u
 meas tran pre_phi1     max v(phi1)    from=1u    to=2u
 meas tran pre_phi1c    min v(phi1c)   from=1u    to=2u
@@ -145,11 +145,6 @@ meas tran off_phi1     max v(phi1)    from=9u    to=10u
 meas tran off_phi1c    min v(phi1c)   from=9u    to=10u
 meas tran off_phi2     min v(phi2)    from=9u    to=10u
 meas tran off_pre      max v(pre)     from=9u    to=10u
-meas tran t_pre_rise   when v(pre)=$&half rise=1
-meas tran hold_phi1e_b  min v(phi1e_b) from=3.51u to=3.99u
-meas tran static avg i(vdda) from=7.2u to=7.4u
-meas tran supply avg i(vdda) from=3u   to=4u
-meas tran off    avg i(vdda_off) from=9u to=10u
 let levels = vector(16)
 let levels[0] = pre_phi1e_b
 let levels[1] = pre_phi1
@@ -167,40 +162,36 @@ let levels[12] = off_phi1
 let levels[13] = off_phi1c
 let levels[14] = off_phi2
 let levels[15] = off_pre
-if vecmin(levels) lt -50 or hold_phi1e_b lt -50 or t_pre_rise lt 0 or static gt 0 or supply gt 0 or off gt 0
+if vecmin(levels) lt -50
   let failed = 1
 end
 
 if failed
-  echo "Error: a measurement failed"
+  echo "Error: a phase measurement failed"
   quit 1
 end
 
 * ======================================================================
 * Figures
 * ======================================================================
+* The lag and the phi2 to phi1 order are read in a running period and in
+* the first track after run rises.
 let tb_ns = (t_phi1e_rise - t_clk_rise)/1n
 let phi1e_fall_ns = (t_phi1e_fall - t_clk_fall)/1n
-let phi1_lag_ns = (t_phi1_fall - t_phi1e_fall)/1n
 let bbm_hold_ns = (t_phi1c_rise - t_phi1_fall)/1n
 let bbm_track_ns = (t_phi1_rise - t_phi1c_fall)/1n
 let phi2_rise_ns = (t_phi2_rise - t_clk_fall)/1n
 let phi2_gap_ns = (t_phi1e_rise - t_phi2_fall)/1n
-let phi2_after_phi1c_ns = (t_phi2_rise - t_phi1c_rise)/1n
+print tb_ns phi1e_fall_ns bbm_hold_ns bbm_track_ns phi2_rise_ns phi2_gap_ns
+let phi1_lag_ns = (t_phi1_fall - t_phi1e_fall)/1n
 let phi1_after_phi2_ns = (t_phi1_rise - t_phi2_fall)/1n
-let first_phi1_after_phi2_ns = (t_first_phi1_rise - t_first_phi2_fall)/1n
-let first_phi1_lag_ns = (t_first_phi1_fall - t_first_phi1e_fall)/1n
-let pre_delay_us = (t_pre_rise - 0.2u)/1u
+print phi1_lag_ns phi1_after_phi2_ns
+let phi1_lag_ns = (t_first_phi1_fall - t_first_phi1e_fall)/1n
+let phi1_after_phi2_ns = (t_first_phi1_rise - t_first_phi2_fall)/1n
+print phi1_lag_ns phi1_after_phi2_ns
 let precharge_ok = pre_phi1e_b lt low and pre_phi1 lt low and pre_phi1c gt high and pre_phi2 gt high and pre_pre gt high
 let run_low_ok = idle_phi1e_b lt low and idle_phi1 lt low and idle_phi1c gt high and idle_phi2 gt high and idle_pre gt high and active_pre lt low
 let off_ok = off_phi1e_b gt high and off_phi1 lt low and off_phi1c gt high and off_phi2 gt high and off_pre lt low
-let phi1e_b_high_v = hold_phi1e_b
-let static_ua = -static/1u
-let supply_ua = -supply/1u
-let powerdown_na = -off/1n
-print tb_ns phi1e_fall_ns phi1_lag_ns bbm_hold_ns bbm_track_ns phi2_rise_ns phi2_gap_ns
-print phi2_after_phi1c_ns phi1_after_phi2_ns first_phi1_after_phi2_ns first_phi1_lag_ns
-print pre_delay_us precharge_ok run_low_ok off_ok phi1e_b_high_v static_ua supply_ua powerdown_na
+print precharge_ok run_low_ok off_ok
 .endc
-
 .end

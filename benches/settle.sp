@@ -1,4 +1,7 @@
+* full-scale step settling against an extended hold
+* ----------------------------------------------------------------------
 * settle.sp  full-scale step settling against an extended hold
+* ----------------------------------------------------------------------
 
 * ======================================================================
 * Circuit
@@ -6,18 +9,20 @@
 .include harness.inc
 .include sequencer_rtl.inc
 
+* ======================================================================
+* Stimulus
+* ======================================================================
 * clock with one long hold
 * The hold from 4.5 us lasts 1.5 us, so its end gives the final value.
-vclk    clk_src  0  pwl(0 0  2n {vcore}  500n {vcore}  502n 0
-+                   1u 0  1.002u {vcore}  1.5u {vcore}  1.502u 0
+vclk    clk_src  0  pwl(0 0  1u 0  1.002u {vcore}  1.5u {vcore}  1.502u 0
 +                   2u 0  2.002u {vcore}  2.5u {vcore}  2.502u 0
 +                   3u 0  3.002u {vcore}  3.5u {vcore}  3.502u 0
 +                   4u 0  4.002u {vcore}  4.5u {vcore}  4.502u 0
 +                   6u 0  6.002u {vcore}  6.5u {vcore}  6.502u 0)
 rclk    clk_src  clk  50
 
-* enable on vcore
-ven     en_src  0  pwl(0 0 200n 0 202n {vcore})
+* enable and sequencer RTL
+ven     en_src  0  pwl(0 0 500n 0 502n {vcore})
 xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
 
 * inputs, 0 mV held at 3.5 us, then 150 mV held at 4.5 us
@@ -27,7 +32,7 @@ rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
 .save v(ks) v(sw) v(outp) v(outn)
-.tran 1n 6u
+.tran 1n 5.95u uic
 
 * ======================================================================
 * Measurements
@@ -50,7 +55,6 @@ end
 let band = 0.005*abs(final - start)
 let upper = final + band
 let lower = final - band
-let step_mv = (final - start)/1m
 
 * last exit from the band after the hold edge
 * A side that the output never crosses after the edge gives no time, so it may fail.
@@ -66,7 +70,7 @@ if t_upper > t_lower
   let t_last = t_upper
 end
 let settle_ns = (t_last - 4.501u)/1n
-print step_mv settle_ns
+print settle_ns
 
 if failed
   echo "Error: a settling measurement failed"

@@ -4,11 +4,12 @@
 # ----------------------------------------------------------------------
 """Reads a bench's ngspice raw file and its netlist, and prints stress_v.
 
-Usage: stress.py RAW NETLIST [NETLIST ...] --under INSTANCE
-       stress.py --save NETLIST [NETLIST ...] --under INSTANCE
+Usage: stress.py RAW NETLIST [NETLIST ...] --under INSTANCE [--under INSTANCE ...]
+       stress.py --save NETLIST [NETLIST ...] --under INSTANCE [--flat CELL ...]
 
 With --save it writes the .save cards of every hv terminal instead, so
-that the bench keeps only those nodes.
+that the bench keeps only those nodes. --flat names the nets inside each
+instance of CELL as its extracted netlist does, one level with '/' as '_'.
 """
 
 import argparse
@@ -20,6 +21,17 @@ import numpy as np
 
 HV_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 GROUND = ("0", "gnd", "vss!", "gnd!")
+
+# Kit devices that are no hv MOS and carry no stress row of their own
+KIT_DEVICES = (
+    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_svaricap",
+    "rppd", "rsil", "rhigh", "rparasitic",
+    "cap_cmim", "cap_rfcmim", "cparasitic",
+    "pnpmpa", "npn13g2", "npn13g2l", "npn13g2v", "npn13g2_5t", "npn13g2l_5t", "npn13g2v_5t",
+    "dantenna", "dpantenna", "schottky_nbl1", "ddnwpsub", "dpwdnw", "isolbox",
+    "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv",
+    "nmoscl_2", "nmoscl_4", "ntap1", "ptap1", "bondpad",
+)
 
 
 class MeasureError(Exception):
@@ -59,7 +71,7 @@ def read_netlist(texts):
             current = subcircuits[words[1]] = (ports, [])
         elif words[0] == ".ends":
             current = None
-        elif words[0][0] == "x":
+        elif words[0][0] in "xm":
             positional = [word for word in words[1:] if "=" not in word and word != "params:"]
             if len(positional) < 2:
                 raise MeasureError(f"instance line without nodes: {line}")
@@ -68,29 +80,40 @@ def read_netlist(texts):
     return subcircuits, top
 
 
-def hv_devices(subcircuits, top, under):
-    """Flattened (name, [d, g, s, b]) of every hv device below the named top-level instance."""
+def hv_devices(subcircuits, top, under, flat=()):
+    """Flattened (name, [d, g, s, b]) of every hv device below the named top-level instances.
+
+    Nets inside an instance of a cell in flat are named as in its extracted
+    netlist, one level below the instance, with '_' between the levels.
+    """
     found = []
 
-    def walk(instances, path, mapping):
+    def walk(instances, path, mapping, joint):
         for name, nodes, model in instances:
-            flat = [node if node in GROUND else mapping.get(node, f"{path}{node}") for node in nodes]
+            flat_nodes = [node if node in GROUND else mapping.get(node, f"{path}{node}") for node in nodes]
             if model in HV_DEVICES:
-                if len(flat) != 4:
-                    raise MeasureError(f"{path}{name} has {len(flat)} terminals")
-                found.append((f"{path}{name}", flat))
+                if len(flat_nodes) != 4:
+                    raise MeasureError(f"{path}{name} has {len(flat_nodes)} terminals")
+                found.append((f"{path}{name}", flat_nodes))
             elif model in subcircuits:
                 ports, children = subcircuits[model]
-                if len(ports) != len(flat):
-                    raise MeasureError(f"{path}{name} gives {len(flat)} nodes to {model}, which has {len(ports)} ports")
-                walk(children, f"{path}{name}.", dict(zip(ports, flat)))
+                if len(ports) != len(flat_nodes):
+                    raise MeasureError(f"{path}{name} gives {len(flat_nodes)} nodes to {model}, which has {len(ports)} ports")
+                inner = f"{path}{name}{joint}"
+                walk(children, inner, dict(zip(ports, flat_nodes)), "_" if model in flat or joint == "_" else ".")
+            elif name[0] == "x" and model not in KIT_DEVICES:
+                raise MeasureError(f"{path}{name} is an instance of {model}, which is no hv device, kit device or subcircuit of the netlist")
 
-    chosen = [instance for instance in top if instance[0] == under.lower()]
-    if not chosen:
-        raise MeasureError(f"no top-level instance {under}")
-    walk(chosen, "", {})
+    for instance in under:
+        chosen = [entry for entry in top if entry[0] == instance.lower()]
+        if not chosen:
+            raise MeasureError(f"no top-level instance {instance}")
+        model = chosen[0][2]
+        if model not in subcircuits:
+            raise MeasureError(f"{instance} is an instance of {model}, which is no subcircuit of the netlist")
+        walk(chosen, "", {}, ".")
     if not found:
-        raise MeasureError(f"no hv device below {under}")
+        raise MeasureError(f"no hv device below {', '.join(under)}")
     return found
 
 
@@ -179,29 +202,32 @@ def save_cards(devices):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("files", nargs="+")
-    parser.add_argument("--under", required=True)
+    parser.add_argument("--under", action="append", required=True)
     parser.add_argument("--save", action="store_true")
+    parser.add_argument("--flat", action="append", default=[])
     options = parser.parse_args(arguments)
     raw, netlists = (None, options.files) if options.save else (options.files[0], options.files[1:])
     try:
         if not netlists:
             raise MeasureError("no netlist given")
+        if options.flat and not options.save:
+            raise MeasureError("--flat only names the saved nets; the simulated netlist names its own")
         texts = []
         for path in netlists:
             with open(path, encoding="latin-1") as file:
                 texts.append(file.read())
-        devices = hv_devices(*read_netlist(texts), options.under)
+        flat = [cell.lower() for cell in options.flat]
+        devices = hv_devices(*read_netlist(texts), options.under, flat)
         if options.save:
-            print(f"* hv terminals below {options.under}, written by benches/stress.py --save")
+            print(f"* hv terminals below {', '.join(options.under)}, written by benches/stress.py --save")
             print(save_cards(devices), end="")
             return 0
         volts, device, pair = worst_stress(devices, read_raw(raw))
     except (OSError, ValueError, MeasureError) as error:
         print(f"Error: stress: {error}")
         return 1
-    print(f"stress_devices = {len(devices)}")
     print(f"stress_v = {volts:.4f}")
-    print(f"* worst at {device}, terminals {pair}")
+    print(f"* worst at {device}, terminals {pair}, of {len(devices)} hv devices")
     return 0
 
 

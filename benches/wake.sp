@@ -1,58 +1,58 @@
-* wake.sp  enable to ready, from power-down and from zero charge
+* enable to ready at four phases of clk, from zero charge and from power-down
+* ----------------------------------------------------------------------
+* wake.sp  enable to ready at four phases of clk
+* ----------------------------------------------------------------------
 
 * ======================================================================
 * Circuit
 * ======================================================================
 .include harness.inc
-.include sequencer_gates.inc
-
-* The Icarus co-simulation loads once in an ngspice process, so both sequencers here
-* are the synthesised netlist on kit cells.
+.include sequencer_rtl.inc
 .include clock.inc
 
-* full-scale DC input to both channels
+* ======================================================================
+* Stimulus
+* ======================================================================
+* en at four phases of clk
+* One channel wakes four times, 250 ns apart in phase. The first wake starts
+* from zero charge, the others from power-down, which with the first brackets
+* the charge that a long power-down leaves. The 85 ns phase enables the bias as
+* a track would start. Each window gives ready 5.02 us to rise.
+*   wake   window opens   phase    window closes
+*   1       0.585 us      585 ns    5.605 us
+*   2       6.835 us      835 ns   11.855 us
+*   3      13.085 us       85 ns   18.105 us
+*   4      19.335 us      335 ns   end
+vwin    win_src  0  pwl(0 0  0.585u 0  0.587u {vcore}  5.605u {vcore}  5.607u 0
++                          6.835u 0  6.837u {vcore}  11.855u {vcore}  11.857u 0
++                          13.085u 0  13.087u {vcore}  18.105u {vcore}  18.107u 0
++                          19.335u 0  19.337u {vcore})
+varm    arm_src  0  pwl(0 {vcore}  19u {vcore}  19.002u 0)
+rwin    win_src  win  100
+rarm    arm_src  arm  100
+
+* en cut at ready
+* In the first three windows en falls as soon as ready has risen, so the channel
+* idles in power-down for the rest of the window. ready sets a kit flop that the
+* closed window clears. The last window stays open for the settled output.
+xseen   seen    ready  arm     win    vcore  0  sg13g2_dfrbpq_1
+xseenb  seen_b  seen   vcore   0      sg13g2_inv_1
+xengate en_src  win    seen_b  vcore  0      sg13g2_and2_1
+
+* sequencer as RTL
+xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
+
+* full-scale DC input
 vks     ks_src  0  0
 vsw     sw_src  0  -150m
-
-* from power-down, the harness channel
-* Its supplies are up from the start, so it settles in power-down, and en rises at 3 us.
-ven     en_src  0  pwl(0 0 3u 0 3.002u {vcore})
-xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_cells
-cwclk   clk  0  5f
-cwen    en   0  5f
 rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
-* from zero charge
-* Every node starts at 0 V, the supplies ramp up in 1 us and en rises at 1.2 us.
-vdda_z   vdda_z_src   0  pwl(0 0 1u {vdd})
-vcore_z  vcore_z_src  0  pwl(0 0 1u {vcore})
-rvdda_z  vdda_z_src   vdda_z   0.5
-rvcore_z vcore_z_src  vcore_z  0.5
-vrst_z   rst_z_src    0  pwl(0 0 1.1u 0 1.102u {vcore})
-ven_z    en_z_src     0  pwl(0 0 1.2u 0 1.202u {vcore})
-rrst_z   rst_z_src    rst_n_z  100
-ren_z    en_z_src     en_z     100
-vclk_z   clk_z_src    0  pwl(0 0 1.1u 0 1.102u {vcore} 1.5u {vcore} 1.502u 0 2u 0 2.002u {vcore}
-+                           2.5u {vcore} 2.502u 0 3u 0 3.002u {vcore} 3.5u {vcore} 3.502u 0 4u 0 4.002u {vcore}
-+                           4.5u {vcore} 4.502u 0 5u 0 5.002u {vcore} 5.5u {vcore} 5.502u 0 6u 0 6.002u {vcore}
-+                           6.5u {vcore} 6.502u 0 7u 0 7.002u {vcore} 7.5u {vcore} 7.502u 0 8u 0 8.002u {vcore}
-+                           8.5u {vcore} 8.502u 0 9u 0 9.002u {vcore} 9.5u {vcore} 9.502u 0
-+                           10u 0 10.002u {vcore} 10.5u {vcore} 10.502u 0)
-rclk_z   clk_z_src    clk_z  50
-xseqz    clk_z rst_n_z en_z bias_ok_z bias_en_z run_z ready_z clk_gated_z vcore_z 0  sequencer_cells
-cwclkz   clk_z  0  5f
-cwenz    en_z   0  5f
-xdutz    ks_z sw_z outp_z outn_z clk_gated_z bias_en_z run_z bias_ok_z vdda_z vcore_z 0  channel
-rks_z    ks_src  ks_z  0.5
-rsw_z    sw_src  sw_z  0.5
-cloadpz  outp_z  0  1p
-cloadnz  outn_z  0  1p
-
-.save v(en) v(ready) v(outp) v(outn) v(en_z) v(ready_z) v(outp_z) v(outn_z) v(vcore)
-* Every node starts at 0 V with no operating point, which is the zero-charge state of the
-* second channel. An operating point with its rails at 0 V did not converge.
-.tran 1n 10.6u uic
+* saved nodes
+* The hv terminals of the channel for its stress figure, and the measured nodes
+.include ../build/channel.save
+.save v(win) v(en) v(ready) v(bias_ok) v(vcore)
+.tran 5n 25.36u uic
 
 * ======================================================================
 * Measurements
@@ -60,58 +60,70 @@ cloadnz  outn_z  0  1p
 .control
 set num_threads=1
 run
+write wake.raw
 
 let failed = 0
-let half = mean(v(vcore))/2
+let half = vecmax(v(vcore))/2
 let held = v(outp) - v(outn)
-let held_z = v(outp_z) - v(outn_z)
-let common = (v(outp) + v(outn))/2
-let common_z = (v(outp_z) + v(outn_z))/2
+compose starts values 0.3u 6u 12.5u 19u
 
-* from power-down
+* settled held output, the next sample after the last ready edge
 let t_en = -1
 let t_ready = -1
-meas tran t_en    when v(en)=$&half rise=1
+let settled = -9
+meas tran t_en    when v(en)=$&half    rise=1 td=19u
 meas tran t_ready when v(ready)=$&half rise=1 td=$&t_en
 if t_en = -1 or t_ready = -1
-  let failed = 1
-else
-  let t_settled = t_ready + 3u
-  let at_ready = -9
-  let settled = -9
-  let common_v = -9
-  meas tran at_ready find held   at=t_ready
-  meas tran settled  find held   at=t_settled
-  meas tran common_v find common at=t_ready
-  if at_ready = -9 or settled = -9 or common_v = -9
-    let failed = 1
-  end
-  let ready_us = (t_ready - t_en)/1u
-  let error_pct = 100*abs(at_ready - settled)/abs(settled)
-  print ready_us error_pct common_v
+  echo "Error: the last wake gave no ready edge"
+  quit 1
+end
+let t_settled = t_ready + 1u
+meas tran settled find held at=$&t_settled
+if settled = -9
+  echo "Error: the settled output could not be read"
+  quit 1
 end
 
-* from zero charge
-let t_en_z = -1
-let t_ready_z = -1
-meas tran t_en_z    when v(en_z)=$&half rise=1
-meas tran t_ready_z when v(ready_z)=$&half rise=1 td=$&t_en_z
-if t_en_z = -1 or t_ready_z = -1
-  let failed = 1
-else
-  let t_settled_z = t_ready_z + 3u
-  let at_ready_z = -9
-  let settled_z = -9
-  let common_v = -9
-  meas tran at_ready_z find held_z   at=t_ready_z
-  meas tran settled_z  find held_z   at=t_settled_z
-  meas tran common_v   find common_z at=t_ready_z
-  if at_ready_z = -9 or settled_z = -9 or common_v = -9
-    let failed = 1
+* each wake
+let index = 0
+while index < 4
+  let start = starts[index]
+  let t_en = -1
+  let t_fall = -1
+  let t_ready = -1
+  let ready_before = -1
+  let ok_before = -1
+  let at_ready = -9
+  meas tran t_en    when v(en)=$&half rise=1 td=$&start
+  let t_before = t_en - 20n
+  meas tran ready_before find v(ready)   at=$&t_before
+  meas tran ok_before    find v(bias_ok) at=$&t_before
+  meas tran t_ready when v(ready)=$&half rise=1 td=$&t_en
+  if index < 3
+    meas tran t_fall when v(win)=$&half fall=1 td=$&t_en
+  else
+    let t_fall = 25.36u
   end
-  let ready_us = (t_ready_z - t_en_z)/1u
-  let error_pct = 100*abs(at_ready_z - settled_z)/abs(settled_z)
-  print ready_us error_pct common_v
+  if t_en = -1 or t_ready = -1 or t_fall = -1 or ready_before = -1 or ok_before = -1
+    let failed = 1
+  else
+    if ready_before gt half or ok_before gt half
+      echo "Error: the channel was not in power-down before en rose"
+      let failed = 1
+    end
+    if t_ready gt t_fall
+      echo "Error: ready did not rise within the window"
+      let failed = 1
+    end
+    meas tran at_ready find held at=$&t_ready
+    if at_ready = -9
+      let failed = 1
+    end
+    let ready_us = (t_ready - t_en)/1u
+    let error_pct = 100*abs(at_ready - settled)/abs(settled)
+    print ready_us error_pct
+  end
+  let index = index + 1
 end
 
 if failed

@@ -20,19 +20,23 @@ def run(capsys, *arguments):
     return code, capsys.readouterr().out
 
 
+def saved_nodes(out):
+    return [line[len(".save v("):-1] for line in out.splitlines() if line.startswith(".save")]
+
+
 # known answer
 
 def test_known_case(capsys):
     code, out = run(capsys, CASES / "stress_case.txt", CASES / "stress_deck.sp", "--under", "xdut")
     assert code == 0
-    assert "stress_devices = 2" in out
     assert "stress_v = 3.0000" in out
     assert "xdut.xa.xn1" in out
+    assert "of 2 hv devices" in out
 
 
 def test_inner_node_is_flattened():
     subcircuits, top = stress.read_netlist([(CASES / "stress_deck.sp").read_text()])
-    devices = dict(stress.hv_devices(subcircuits, top, "xdut"))
+    devices = dict(stress.hv_devices(subcircuits, top, ["xdut"]))
     assert devices["xdut.xa.xp1"] == ["n1", "n2", "xdut.xa.mid", "xdut.xa.mid"]
     assert devices["xdut.xa.xn1"] == ["n1", "n2", "0", "0"]
 
@@ -48,22 +52,56 @@ def test_sign_and_scale():
 # worst in both orders
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_in_both_orders(order):
+def test_worst_device_in_both_orders(order):
     devices = [("low", ["a", "0", "0", "0"]), ("high", ["b", "0", "0", "0"])][::order]
     vectors = {"a": np.array([1.0, 2.0]), "b": np.array([0.5, 3.5])}
     volts, device, _ = stress.worst_stress(devices, vectors)
     assert (volts, device) == (3.5, "high")
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_pair_in_both_orders(order):
-    nodes = ["d", "g", "s", "b"]
-    vectors = {"d": np.array([3.0]), "g": np.array([0.0]), "s": np.array([1.0]), "b": np.array([-0.2])}
-    if order < 0:
-        vectors = {key: -value for key, value in vectors.items()}
-    volts, _, pair = stress.worst_stress([("m", nodes)], vectors)
-    assert volts == pytest.approx(3.2)
-    assert pair == "db"
+# The first case puts the worst on the first pair examined (d-g), the second on
+# the last (s-b), so keeping the first or the last pair fails one of them.
+@pytest.mark.parametrize("levels, volts, pair", [
+    ({"d": 3.0, "g": 0.0, "s": 0.5, "b": 0.5}, 3.0, "dg"),
+    ({"d": 0.5, "g": 0.5, "s": 3.0, "b": -0.2}, 3.2, "sb"),
+])
+def test_worst_pair_in_both_orders(levels, volts, pair):
+    vectors = {node: np.array([level]) for node, level in levels.items()}
+    found, _, found_pair = stress.worst_stress([("m", ["d", "g", "s", "b"])], vectors)
+    assert found == pytest.approx(volts)
+    assert found_pair == pair
+
+
+@pytest.mark.parametrize("wave", [[3.3, 1.0, 0.2], [0.2, 1.0, 3.3]])
+def test_worst_instant_in_both_orders(wave):
+    vectors = {"a": np.array(wave)}
+    volts, _, _ = stress.worst_stress([("m", ["a", "0", "0", "0"])], vectors)
+    assert volts == pytest.approx(3.3)
+
+
+# extracted core, one level with '/' as '_'
+
+def test_flat_names_match_extraction(capsys):
+    code, out = run(capsys, "--save", CASES / "stress_hier.sp", "--under", "xdut", "--flat", "core")
+    assert code == 0
+    subcircuits, top = stress.read_netlist([(CASES / "stress_flat.sp").read_text()])
+    extracted = {node for _, nodes in stress.hv_devices(subcircuits, top, ["xdut"]) for node in nodes}
+    assert set(saved_nodes(out)) == extracted - {"0"}
+    assert "xdut.xcore.xdrv_top" in saved_nodes(out)
+
+
+def test_schematic_names_without_flat(capsys):
+    code, out = run(capsys, "--save", CASES / "stress_hier.sp", "--under", "xdut")
+    assert code == 0
+    assert saved_nodes(out) == ["n1", "n2", "xdut.xcore.inner", "xdut.xcore.xdrv.top"]
+
+
+def test_several_instances(capsys):
+    code, out = run(capsys, "--save", CASES / "stress_deck.sp", "--under", "xdut", "--under", "xother")
+    assert code == 1 and "xother is an instance of sg13_hv_nmos" in out
+    subcircuits, top = stress.read_netlist([(CASES / "stress_hier.sp").read_text(), "xsecond n3 n4 0 top\n"])
+    devices = stress.hv_devices(subcircuits, top, ["xdut", "xsecond"])
+    assert {name for name, _ in devices} >= {"xdut.xcore.xsw", "xsecond.xcore.xsw"}
 
 
 # missing or garbled input
@@ -93,11 +131,30 @@ def test_unknown_instance_fails(capsys):
     assert code == 1 and "Error" in out
 
 
+def test_unknown_subcircuit_fails(capsys, tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text((CASES / "stress_deck.sp").read_text().replace("xa p q vss inner", "xa p q vss inner\nxb p q vss mystery"))
+    code, out = run(capsys, CASES / "stress_case.txt", deck, "--under", "xdut")
+    assert code == 1 and "xdut.xb is an instance of mystery" in out
+
+
+def test_missing_core_definition_fails(capsys, tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text((CASES / "stress_flat.sp").read_text().replace(".subckt core", ".subckt spare"))
+    code, out = run(capsys, "--save", deck, "--under", "xdut")
+    assert code == 1 and "instance of core" in out
+
+
 def test_wrong_port_count_fails(capsys, tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text((CASES / "stress_deck.sp").read_text().replace("xa p q vss inner", "xa p q inner"))
     code, out = run(capsys, CASES / "stress_case.txt", deck, "--under", "xdut")
     assert code == 1 and "ports" in out
+
+
+def test_flat_without_save_fails(capsys):
+    code, out = run(capsys, CASES / "stress_case.txt", CASES / "stress_deck.sp", "--under", "xdut", "--flat", "outer")
+    assert code == 1 and "--flat" in out
 
 
 def test_binary_raw(tmp_path):
@@ -118,7 +175,7 @@ def test_binary_raw(tmp_path):
 def test_save_cards(capsys):
     code, out = run(capsys, "--save", CASES / "stress_deck.sp", "--under", "xdut")
     assert code == 0
-    assert out.splitlines()[1:] == [".save v(n1)", ".save v(n2)", ".save v(xdut.xa.mid)"]
+    assert saved_nodes(out) == ["n1", "n2", "xdut.xa.mid"]
 
 
 def test_raw_without_netlist_fails(capsys):
