@@ -26,7 +26,7 @@ vphi2b  phi2_b   0  {vdd}
 
 * channel cells
 xbias   vdda ib ok vcm vwell vdda 0  bias
-xcore   ks sw hp hn xp xn outp outn phi1 phi1c vdda vdrv_p vdrv_n vdda 0  core
+xcore   ks sw hp hn xp xn outp outn phi1 phi1c vdda vdrv_p vdrv_n vdda vcore 0  core
 xrefp   hp phi2 vdrv_p 0  refsw
 xrefn   hn phi2 vdrv_n 0  refsw
 xazp    xp outp phi1e_b vwell  azsw

@@ -7,8 +7,9 @@
 * ======================================================================
 .include ../cells/refsw.spice
 
-vdda    vdda  0  {vdd}
-xdut    ks sw hp hn xp xn outp outn phi1 phi1c en vdrv_p vdrv_n vdda 0  core
+vdda    vdda   0  {vdd}
+vcore   vcore  0  {vcore}
+xdut    ks sw hp hn xp xn outp outn phi1 phi1c en vdrv_p vdrv_n vdda vcore 0  core
 xrefp   hp  phi2  vdrv_p  0  refsw
 xrefn   hn  phi2  vdrv_n  0  refsw
 

@@ -16,7 +16,7 @@ xdsok   bias_ok_h  bias_ok  vcore  vdda  vss  dshift
 xphase  clk_h  run_h  en_h  phi1e_b  phi1  phi1_b  phi1c  phi2  phi2_b  pre  pre_b  vdda  vss  phasegen
 
 * T-switches, drivers and capacitors
-xcore   ks  sw  hp  hn  xp  xn  outp  outn  phi1  phi1c  en_h  vdrv_p  vdrv_n  vdda  vss  core
+xcore   ks  sw  hp  hn  xp  xn  outp  outn  phi1  phi1c  en_h  vdrv_p  vdrv_n  vdda  vcore  vss  core
 
 * hold-node switches
 xrefp   hp  phi2  vdrv_p  vss  refsw

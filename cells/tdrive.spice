@@ -1,20 +1,23 @@
 * ----------------------------------------------------------------------
 * tdrive.spice  T-switch gate drivers and their vdrv rail
 * ----------------------------------------------------------------------
-.subckt tdrive phi1 phi1c en outer inner clamp vdrv vdda vss
+.subckt tdrive phi1 phi1c en outer inner clamp vdrv vdda vcore vss
 
 * vdrv rail
 * A PMOS diode keeps vdrv one threshold below vdda, so the sw-side oxide stays under
-* 3.6 V with sw at -0.15 V. In power-down the rail is cut from vdda and pulled to vss,
-* because with no load the diode lets vdrv creep up to vdda, and a -0.8 V dip on sw
-* then puts more than 3.6 V from a clamp gate to its drain.
-xenbp    en_b  en    vdda  vdda  sg13_hv_pmos  w=0.5u  l=4u    ng=1   $ long, en only reaches the shifter's rail
-xenbn    en_b  en    vss   vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
-xcut     top   en_b  vdda  vdda  sg13_hv_pmos  w=20u   l=0.45u ng=4   $ under 10 mV at the edge current
-xrail    vdrv  vdrv  top   vdda  sg13_hv_pmos  w=20u   l=0.5u  ng=4   $ 0.75 V drop at 1 uA, ss_cold
-xoff     vdrv  en_b  vss   vss   sg13_hv_nmos  w=1u    l=0.45u ng=1   $ empties the decap in power-down
-xbleed   vdrv  en    vss   vss   sg13_hv_nmos  w=0.3u  l=80u   ng=1   $ about 1 uA bleed at tt
-xdecap   vdrv  vss   cap_cmim  w=36u  l=36u                           $ 2 pF, 0.2 V droop per edge
+* 3.6 V with sw at -0.15 V. In power-down the diode would let vdrv creep up to vdda,
+* and a -0.8 V dip on sw then puts more than 3.6 V from a clamp gate to its drain,
+* so the rail is cut from vdda and held on vcore instead. The clamps stay on, and
+* after a dip they pull the mid-nodes back to vss before sw rises to 3.6 V.
+xenr     en     enf   vss   rppd                  w=0.5u  l=200u          $ 100 kohm
+xenc     enf    vss   cap_cmim                    w=6u    l=6u            $ 50 fF, 5 ns
+xenbp    en_b   enf   vdda  vdda  sg13_hv_pmos  w=0.5u  l=4u    ng=1   $ long, en only reaches the shifter's rail
+xenbn    en_b   enf   vss   vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
+xcut     top    en_b  vdda  vdda  sg13_hv_pmos  w=2u    l=1u    ng=1   $ 20 mV at 2 uA, its leakage flows into vcore in power-down
+xrail    vdrv   vdrv  top   vdda  sg13_hv_pmos  w=20u   l=0.5u  ng=4   $ 0.75 V drop at 1 uA, ss_cold
+xhold    vdrv   en    vcore vdrv  sg13_hv_pmos  w=1u    l=0.45u ng=1   $ on only while en is low
+xbleed   vdrv   en    vss   vss   sg13_hv_nmos  w=0.3u  l=80u   ng=1   $ about 1 uA bleed at tt
+xdecap   vdrv   vss   cap_cmim                    w=36u   l=36u           $ 2 pF, 0.2 V droop per edge
 
 * outer gate
 xon1  outer_b  phi1     vss   vss   sg13_hv_nmos  w=1u   l=0.45u  ng=1
