@@ -205,10 +205,11 @@ class Channel:
     def __init__(self, cell, tracks):
         self.cell, self.tracks, self.ends = cell, tracks, {}
 
-    def reach(self, net, x):
+    def reach(self, net, x, drop=True):
         low, high = self.ends.get(net, (x, x))
         self.ends[net] = (min(low, x), max(high, x))
-        via(self.cell, M2, x, self.tracks[net])
+        if drop:
+            via(self.cell, M2, x, self.tracks[net])
 
     def draw(self):
         for net, (low, high) in self.ends.items():
@@ -229,7 +230,7 @@ Y_NMOS = 7.7               # NMOS row, activ bottom
 Y_PMOS = 23.6              # PMOS row, activ top (flipped)
 TRACKS = {'en': 11.6, 'en_b': 12.2, 'phi1': 12.8, 'phi1c': 13.4, 'outer_b': 14.0,
           'inner_b': 14.6, 'clamp_b': 15.2, 'outer': 15.8, 'inner': 16.4, 'clamp': 17.0,
-          'vdrv': 17.6}
+          'vdrv': 17.6, 'enf': 18.9}
 CHANNEL = Channel(HALF, TRACKS)
 
 # supply rails on Metal2, each with its tap strip
@@ -267,26 +268,31 @@ inverter('inner1', -53.8, 3.6, (1, 0.45, 1), (2, 0.45, 1), output='inner_b', inp
 inverter('outer2', -50.2, 3.6, (3, 0.45, 1), (6, 0.45, 2), output='outer',   input='outer_b')
 inverter('outer1', -46.6, 3.6, (1, 0.45, 1), (2, 0.45, 1), output='outer_b', input='phi1')
 
-# enable inverter, vdda well
-inverter('enable', -30.0, 6.0, (1, 0.45, 1), (0.5, 4, 1), output='en_b', input='en')
+# enable inverter, vdda well, driven from the filtered enable
+inverter('enable', -30.0, 6.0, (1, 0.45, 1), (0.5, 4, 1), output='en_b', input='enf')
 
-# rail cut and rail device, vdda well
+# rail device and rail cut, vdda well
 # xrail's source is top, so its b bus stays apart from the vdda rail.
-rail = Mos(HALF, 'p', -39.2, Y_PMOS, 20, 0.5, 4, flip=True, span=(-0.65, 3.85), rail=(-0.65, 3.85),
+rail = Mos(HALF, 'p', -37.2, Y_PMOS, 20, 0.5, 4, flip=True, span=(-0.65, 3.85), rail=(-0.65, 3.85),
            gate_x=3.85)
-cut = Mos(HALF, 'p', -34.2, Y_PMOS, 20, 0.45, 4, flip=True, span=(-0.65, 4.05), rail=(-0.65, 4.05),
-          gate_x=3.85)
-off = Mos(HALF, 'n', -39.2, Y_NMOS, 1, 0.45, 1, span=(-0.65, 3.85), rail=(-0.65, 3.85), gate_x=3.85)
-riser(HALF, -39.65, off.bus_y['a'], rail.bus_y['a'])
-CHANNEL.reach('vdrv', -39.65)
-wire(HALF, M2, [(-39.65, rail.gate[1]), (rail.gate[0], rail.gate[1])], 0.3)
-via(HALF, M2, -39.65, rail.gate[1])
-riser(HALF, off.gate[0], off.gate[1], TRACKS['en_b'])
-CHANNEL.reach('en_b', off.gate[0])
+cut = Mos(HALF, 'p', -32.2, Y_PMOS, 2, 1, 1, flip=True, span=(-0.65, 0.3), gate_x=1.2)
+riser(HALF, -37.65, TRACKS['vdrv'], rail.bus_y['a'])
+CHANNEL.reach('vdrv', -37.65)
+wire(HALF, M2, [(-37.65, rail.gate[1]), (rail.gate[0], rail.gate[1])], 0.3)
+via(HALF, M2, -37.65, rail.gate[1])
 riser(HALF, cut.gate[0], cut.gate[1], TRACKS['en_b'])
 CHANNEL.reach('en_b', cut.gate[0])
-route(HALF, [(M2, -34.6, cut.bus_y['a']), (M3, -34.6, cut.bus_y['a']), (M3, -34.6, 26.5),
-             (M3, -35.6, 26.5), (M3, -35.6, rail.bus_y['b']), (M2, -35.6, rail.bus_y['b'])])
+route(HALF, [(M2, -32.6, cut.bus_y['a']), (M3, -32.6, cut.bus_y['a']), (M3, -32.6, 26.5),
+             (M3, -33.6, 26.5), (M3, -33.6, rail.bus_y['b']), (M2, -33.6, rail.bus_y['b'])])
+
+# vdrv hold on vcore, in the vdrv well
+# Its drain strip lands on the vdrv rail, and vcore comes in on Metal4 from the
+# bottom edge.
+hold = Mos(HALF, 'p', -41.8, Y_PMOS, 1, 0.45, 1, flip=True, span=(-0.9, 0.3), gate_x=0.3)
+riser(HALF, hold.gate[0], TRACKS['en'], hold.gate[1])
+CHANNEL.reach('en', hold.gate[0])
+stack(HALF, -42.45, hold.bus_y['a'], M2, M4)
+wire(HALF, M4, [(-42.45, hold.bus_y['a']), (-42.45, 1.0), (0.0, 1.0)], 0.3)
 
 # bleed to vss, along the bottom
 bleed = Mos(HALF, 'n', -106.0, Y_BLEED, 0.3, 80, 1, gate_x=64.5)
@@ -298,19 +304,19 @@ CHANNEL.reach('en', bleed.gate[0])
 
 # wells and thick oxide of the driver
 box(HALF, 'tgo', -64.6, Y_NMOS - 0.52, -24.0, Y_NMOS + 3.9)
-box(HALF, 'tgo', -64.6, Y_PMOS - 3.9, -43.0, Y_PMOS + 0.62)
-box(HALF, 'tgo', -40.0, Y_PMOS - 5.9, -24.0, Y_PMOS + 0.62)
-box(HALF, 'nwell', -64.6, Y_PMOS - 3.62, -43.2, Y_PMOS + 2.65)
-box(HALF, 'nwell', -40.1, Y_PMOS - 5.62, -23.7, Y_PMOS + 2.65)
-tap(HALF, 'n', -64.2, 25.25, -43.6, 25.75)
-tap(HALF, 'n', -39.7, 25.25, -24.1, 25.75)
+box(HALF, 'tgo', -64.6, Y_PMOS - 3.9, -40.2, Y_PMOS + 0.62)
+box(HALF, 'tgo', -38.0, Y_PMOS - 5.9, -24.0, Y_PMOS + 0.62)
+box(HALF, 'nwell', -64.6, Y_PMOS - 3.62, -39.9, Y_PMOS + 2.65)
+box(HALF, 'nwell', -38.1, Y_PMOS - 5.62, -23.7, Y_PMOS + 2.65)
+tap(HALF, 'n', -64.2, 25.25, -40.3, 25.75)
+tap(HALF, 'n', -37.7, 25.25, -24.1, 25.75)
 
-# upper rails: vdrv for the gate chains, vdda for the enable side
-box(HALF, M2, -65.3, UPPER_RAIL[0], -43.3, UPPER_RAIL[1])
-box(HALF, M2, -34.9, UPPER_RAIL[0], 0.0, UPPER_RAIL[1])
-for x in range(-64, -44):
+# upper rails: vdrv for the gate chains and the hold device, vdda for the enable side
+box(HALF, M2, -65.3, UPPER_RAIL[0], -40.6, UPPER_RAIL[1])
+box(HALF, M2, -32.9, UPPER_RAIL[0], 0.0, UPPER_RAIL[1])
+for x in range(-64, -41):
     via(HALF, M1, x + 0.5, 25.5)
-for x in range(-34, -24):
+for x in range(-33, -24):
     via(HALF, M1, x + 0.5, 25.5)
 
 # vdrv: port stub, decap, channel track and rail
@@ -325,6 +331,29 @@ via(HALF, M5, -65.1, 21.0)
 stack(HALF, -65.1, 21.0, M3, M5)
 for x in (-100.0, -92.0, -84.0, -76.0, -70.0):
     stack(HALF, x, 6.05, M2, M5)
+
+# enable filter: rppd beside the array, cmim above the decap
+# The resistor has one fold and two legs of l each. Magic reads each fold about
+# 0.46 um longer than the model does, so one fold keeps both within 0.3% of the
+# schematic's 200 um. The body lies on the substrate, which is its vss terminal.
+filter_res = LAYOUT.create_cell('rppd', 'SG13_dev',
+                                {'w': '0.5u', 'l': '99.635u', 'b': '1', 'ps': '0.18u'})
+HALF.insert(db.DCellInstArray(filter_res.cell_index(), db.DTrans(-103.5, 20.2)))
+via(HALF, M1, -103.25, 19.92)
+riser(HALF, -103.25, TRACKS['en'], 19.92)
+CHANNEL.reach('en', -103.25)
+via(HALF, M1, -102.57, 19.92)
+wire(HALF, M2, [(-102.57, 19.92), (-102.57, TRACKS['enf'])], 0.3)
+CHANNEL.reach('enf', -102.57, drop=False)
+
+filter_cap = LAYOUT.create_cell('cmim', 'SG13_dev', {'w': '6u', 'l': '6u'})
+HALF.insert(db.DCellInstArray(filter_cap.cell_index(), db.DTrans(-100.0, 41.0)))
+box(HALF, M5, -100.6, 37.5, -93.4, 40.4)
+box(HALF, TM1, -102.62, 43.0, -99.3, 45.0)
+stack(HALF, -101.8, 44.0, M4, TM1)
+wire(HALF, M4, [(-101.8, 44.0), (-101.8, TRACKS['enf'])], 0.3)
+stack(HALF, -101.8, TRACKS['enf'], M2, M4)
+CHANNEL.reach('enf', -101.8, drop=False)
 
 # inputs: stubs from the bottom buses to the tracks
 for net, x in X_INPUT.items():
@@ -384,6 +413,8 @@ for net, x in X_INPUT.items():
     wire(CORE, M2, [(x, Y_INPUT[net]), (-x, Y_INPUT[net])], 0.3)
     stub(CORE, M3, X_PORT[net], 0.0, Y_INPUT[net])
     via(CORE, M2, X_PORT[net], Y_INPUT[net])
+stub(CORE, M3, -1.2, 0.0, 1.0)
+via(CORE, M3, -1.2, 1.0)
 stub(CORE, M3, -0.6, 0.0, 6.05)
 via(CORE, M2, -0.6, 6.05)
 stub(CORE, M3, 0.6, 0.0, 25.2)
@@ -587,9 +618,9 @@ for candidate in SLITS:
 for text, metal, x, y in (('ks', M3, -11.6, 0.3), ('sw', M3, 11.6, 0.3),
                           ('phi1', M3, X_PORT['phi1'], 0.3), ('phi1c', M3, X_PORT['phi1c'], 0.3),
                           ('en', M3, X_PORT['en'], 0.3), ('vss', M3, -0.6, 0.3),
-                          ('vdda', M3, 0.6, 0.3), ('vdrv_p', M3, -65.1, 0.3),
-                          ('vdrv_n', M3, 65.1, 0.3), ('hp', M4, -30.0, 31.0),
-                          ('hn', M3, 5.0, 33.0)):
+                          ('vdda', M3, 0.6, 0.3), ('vcore', M3, -1.2, 0.3),
+                          ('vdrv_p', M3, -65.1, 0.3), ('vdrv_n', M3, 65.1, 0.3),
+                          ('hp', M4, -30.0, 31.0), ('hn', M3, 5.0, 33.0)):
     square(CORE, metal, x, y, 0.29)
     label(CORE, metal, x, y, text)
 

@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # layers drawn, bottom up; TopMetal2 is left out because it hides the array
-SHOWN = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
+SHOWN = {(31, 0), (1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
