@@ -44,9 +44,11 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/gds/core.gds
 
+# The kit's PCell library writes its modules to TMPDIR under fixed names, so
+# every build takes a folder of its own there.
 build/gds/core.gds: layout/core.py
-	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd output=$@
+	@mkdir -p $(@D) build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd output=$@
 
 layout-plot: doc/core_layout.png
 
