@@ -87,6 +87,13 @@ xca  a  vss  cap_cmim  w=10u  l=10u   $ about 150 fF
 xcb  b  vss  cap_cmim  w=10u  l=10u   $ about 150 fF
 xcc  c  vss  cap_cmim  w=10u  l=10u   $ about 150 fF
 
+* In power-down the emitters only had their 240 kohm to vss, and the
+* power-down operating point of the channel stopped on the pnp currents at
+* some corners. They are tied to vss there.
+xad  a  enb  vss  vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1   $ switch
+xbd  b  enb  vss  vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1   $ switch
+xcd  c  enb  vss  vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1   $ switch
+
 * power-down, ngb held on n1 and so clear of vss as well
 xoff4  ngb  enb  n1  vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1   $ switch
 
@@ -99,8 +106,8 @@ xoff4  ngb  enb  n1  vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1   $ switch
 xmt    tail  n1    vss     vss     sg13_hv_nmos  w=5u   l=2u     ng=4   $ 10 uA at tt, vcm slews 3 V/us into 10 pF
 xma    da    vref  tail    vss     sg13_hv_nmos  w=5u   l=1u     ng=1   $ one unit
 xmb    vcm   vcm   tail    vss     sg13_hv_nmos  w=15u  l=1u     ng=3   $ three units
-xmpa   da    da    vlocal  vlocal  sg13_hv_pmos  w=4u   l=4u     ng=1   $ one unit
-xmpb   vcm   da    vlocal  vlocal  sg13_hv_pmos  w=12u  l=4u     ng=3   $ three units
+xmpa   da    da    vlocal  vlocal  sg13_hv_pmos  w=4u   l=2u     ng=1   $ one unit, short for a mirror pole far above the crossover
+xmpb   vcm   da    vlocal  vlocal  sg13_hv_pmos  w=12u  l=2u     ng=3   $ three units
 
 * ======================================================================
 * Well rail of the autozero and CMFB switches
@@ -181,4 +188,10 @@ xop1  ox       zen   vlocal  vlocal  sg13_hv_pmos  w=2u    l=0.45u  ng=1
 xop2  bias_ok  y     ox      vlocal  sg13_hv_pmos  w=2u    l=0.45u  ng=1
 xon1  bias_ok  y     vss     vss     sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
 xon2  bias_ok  zen   vss     vss     sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
+
+* stack nodes held while their stacks are off
+* With both devices of a stack off, ox drifted to -1.05 V and an edge kicked
+* it further, so ox and vn are tied to vss in that state.
+xoxd  ox       zen   vss     vss     sg13_hv_nmos  w=0.5u  l=0.45u  ng=1   $ matches xon2
+xvnd  vn       enb   vss     vss     sg13_hv_nmos  w=0.5u  l=0.45u  ng=1   $ matches xvn2
 .ends bias
