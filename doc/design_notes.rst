@@ -204,3 +204,74 @@ A planted fault that stopped the track bench
    fault stopped the run in place of failing a row. The bench checks only the stimulus that
    it applies, takes the time constant against the settled level of hp and reports the error
    against ks as a figure of its own.
+
+Folded rppd read too long by LVS
+   The enable filter's 200 um rppd, first folded 19 times, read 208.6 um in Magic's
+   extraction, about 0.46 um more per fold than the kit's model. It is folded once, with two
+   legs of 99.635 um, and reads 200.45 um.
+
+Metal1 area of single-finger gates
+   On the rail switch and the vcore hold device the gate via sat over the finger and left
+   Metal1 bars of 0.075 and 0.088 um2, under the 0.09 um2 minimum (M1.d). The gate via sits
+   off the finger.
+
+Layout builds that ran together
+   The kit's PCell library writes its preprocessed modules to TMPDIR under fixed names and
+   deletes them afterwards, so two fault builds at once lost a module. Every layout build
+   sets TMPDIR to a folder of its own under build/.
+
+1.9 Power-down of the T-switch drivers
+--------------------------------------
+
+vdrv pulled to vss in power-down
+   The first fix for the clamp stress cut vdrv from vdda and pulled it to vss. The clamps were
+   then off, a -0.8 V dip pulled the sw-side mid-node to -0.63 V, and it stayed there when sw
+   rose, so 3.77 V (3.85 V at ff_hot) stood across the outer device. The rail switch's
+   leakage also raised the power-down current from 0.38 to 0.78 uA at ff_hot. vdrv is held
+   on vcore in power-down by a PMOS in the vdrv well, so the clamps stay on, and the rail
+   switch is a 2 um by 1 um device whose leakage is a few nanoamperes.
+
+Rail switch gate above vdda
+   The inverter that drives the rail switch took en straight from the level shifter, and the
+   edge coupled its output 91 mV above vdda at ff_hot. en passes an RC filter of 100 kohm and
+   50 fF first, as in the bias cell.
+
+1.10 Benches
+------------
+
+Operating point of the gate-level benches
+   With the core's new drivers and the well rail, the benches that carry the sequencer as
+   kit cells found no operating point at tt (gmin and source stepping both failed). Every
+   channel bench starts from 0 V with the rails ramped in 100 ns and needs no operating point.
+
+Converter started from 0 V
+   With the high side on at the start, the first period's current reversed and sw reached
+   4.2 V. The run starts in the dead time with the inductor current set.
+
+sw short of 3.6 V
+   The 4000 um high side dropped 0.2 V, so sw reached only 3.38 to 3.41 V. It is 100000 um
+   wide with a 1 ohm gate drive, and sw reaches 3.6 V within 10 mV at 230 mA.
+
+Dip depth across corners
+   The freewheel diode followed the corner's temperature, so the dip ran from -0.46 to
+   -0.71 V. The diode is held at 27 C, and its saturation current sets the dip at -0.6 V
+   (hold) or -0.8 V (dip bench).
+
+Current reversal at the start of the channel bench
+   A reversal at 0.55 us put sw at 3.6001 V. The inductor starts at 110 mA.
+
+Clock edge on a rising vcore
+   A clk edge at t = 0, while vcore still ramped, pumped a flop node of the sequencer to
+   1.30 V, and the first clk edge then stopped the run at ss_cold. The clock's first edge comes
+   at 1 us.
+
+Sequencer on kit cells in long runs
+   The gate-level sequencer cost 1.7 times as much per time point as the RTL co-simulation and
+   stalled at track starts at ngspice's default truncation tolerance. The RTL is used where
+   the logic's current does not count, and the benches that keep the kit cells set the
+   truncation tolerance to 1, as the co-simulation does.
+
+Power-down current after a cycle
+   After en falls the current decays for about 4 us at ss_cold (72 uA, then 20 uA, then
+   0.54 uA at 3.4 us), so the second current window of the power-down bench starts 3.9 us
+   after the disable.
