@@ -11,7 +11,10 @@
 * after a dip they pull the mid-nodes back to vss before sw rises to 3.6 V.
 xenr     en     enf   vss   rppd                  w=0.5u  l=200u          $ 100 kohm
 xenc     enf    vss   cap_cmim                    w=6u    l=6u            $ 50 fF, 5 ns
-xenbp    en_b   enf   vdda  vdda  sg13_hv_pmos  w=0.5u  l=4u    ng=1   $ long, en only reaches the shifter's rail
+* en_b tops out a threshold below vdda, because the en edge couples into it and would
+* kick a node held at vdda past 3.6 V at ff_hot.
+xenl     enl    enl   vdda  vdda  sg13_hv_pmos  w=0.5u  l=1u    ng=1   $ diode, carries only leakage in power-down
+xenbp    en_b   enf   enl   vdda  sg13_hv_pmos  w=0.5u  l=4u    ng=1   $ long, en only reaches the shifter's rail
 xenbn    en_b   enf   vss   vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
 xcut     top    en_b  vdda  vdda  sg13_hv_pmos  w=2u    l=1u    ng=1   $ 20 mV at 2 uA, its leakage flows into vcore in power-down
 xrail    vdrv   vdrv  top   vdda  sg13_hv_pmos  w=20u   l=0.5u  ng=4   $ 0.75 V drop at 1 uA, ss_cold

@@ -271,6 +271,15 @@ inverter('outer1', -46.6, 3.6, (1, 0.45, 1), (2, 0.45, 1), output='outer_b', inp
 # enable inverter, vdda well, driven from the filtered enable
 inverter('enable', -30.0, 6.0, (1, 0.45, 1), (0.5, 4, 1), output='en_b', input='enf')
 
+# enl diode above the upper rail, vdda well
+# Drain and gate drop onto the enl stretch of the rail, and the source strip
+# lands on the vdda part beside it. The well bump stays under 3 um wide,
+# because the deck grows nBuLay into wider wells and this one would then
+# leave a notch against the row's (NBL.b).
+diode = Mos(HALF, 'p', -24.8, 26.85, 0.5, 1, 1, gate_x=0.15)
+wire(HALF, M2, [diode.gate, (diode.gate[0], 25.2)], 0.3)
+box(HALF, 'nwell', -25.42, 26.0, -22.5, 28.6)
+
 # rail device and rail cut, vdda well
 # xrail's source is top, so its b bus stays apart from the vdda rail.
 rail = Mos(HALF, 'p', -37.2, Y_PMOS, 20, 0.5, 4, flip=True, span=(-0.65, 3.85), rail=(-0.65, 3.85),
@@ -311,13 +320,18 @@ box(HALF, 'nwell', -38.1, Y_PMOS - 5.62, -23.7, Y_PMOS + 2.65)
 tap(HALF, 'n', -64.2, 25.25, -40.3, 25.75)
 tap(HALF, 'n', -37.7, 25.25, -24.1, 25.75)
 
-# upper rails: vdrv for the gate chains and the hold device, vdda for the enable side
+# upper rails: vdrv for the gate chains and the hold device, vdda and enl for the enable side
+# The enable inverter's source has a stretch of its own, so the n-tap is tied
+# only on the vdda parts, and vdda crosses enl on Metal3.
 box(HALF, M2, -65.3, UPPER_RAIL[0], -40.6, UPPER_RAIL[1])
-box(HALF, M2, -32.9, UPPER_RAIL[0], 0.0, UPPER_RAIL[1])
+box(HALF, M2, -32.9, UPPER_RAIL[0], -30.3, UPPER_RAIL[1])
+box(HALF, M2, -29.85, UPPER_RAIL[0], -24.15, UPPER_RAIL[1])
+box(HALF, M2, -23.8, UPPER_RAIL[0], 0.0, UPPER_RAIL[1])
 for x in range(-64, -41):
     via(HALF, M1, x + 0.5, 25.5)
-for x in range(-33, -24):
-    via(HALF, M1, x + 0.5, 25.5)
+for x in (-32.5, -31.5, -30.5):
+    via(HALF, M1, x, 25.5)
+route(HALF, [(M2, -31.0, 25.2), (M3, -31.0, 25.2), (M3, -22.6, 25.2), (M2, -22.6, 25.2)])
 
 # vdrv: port stub, decap, channel track and rail
 stub(HALF, M3, -65.1, 0.0, 25.2)
