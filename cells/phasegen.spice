@@ -55,16 +55,6 @@ xcap   rc  vss  cap_cmim       w=5.7u  l=5.7u
 xinv   rc  y    top  vss  vss  phasegen_inv  wn=1.2u  wp=3u
 .ends phasegen_idelay
 
-* Schmitt inverter for a slow input
-.subckt phasegen_schmitt a y top vss
-xn1  nmid  a  vss   vss  sg13_hv_nmos  w=0.6u  l=0.45u
-xn2  y     a  nmid  vss  sg13_hv_nmos  w=0.6u  l=0.45u
-xn3  top   y  nmid  vss  sg13_hv_nmos  w=0.6u  l=0.45u   $ feedback, raises the upper threshold
-xp1  pmid  a  top   top  sg13_hv_pmos  w=1.5u  l=0.45u
-xp2  y     a  pmid  top  sg13_hv_pmos  w=1.5u  l=0.45u
-xp3  vss   y  pmid  top  sg13_hv_pmos  w=1.5u  l=0.45u   $ feedback, lowers the lower threshold
-.ends phasegen_schmitt
-
 * ======================================================================
 * Phase generator
 * ======================================================================
@@ -102,7 +92,9 @@ xenres1  en       en_fast  vss  rppd  w=0.5u  l=35u  b=10                  $ 200
 xencap1  en_fast  vss      cap_cmim   w=8u    l=8u                         $ 96 fF, 20 ns
 xenres2  en_fast  en_slow  vss  rppd  w=0.5u  l=92u  b=20                  $ 1 Mohm
 xencap2  en_slow  vss      cap_cmim   w=18u   l=18u                        $ 0.49 pF, 0.5 us
-xen1     en_slow  en_b     vloc  vss    phasegen_schmitt
+* A Schmitt trigger here stopped the solver as it snapped, so a long inverter
+* takes the slow edge. Nothing else switches while en_slow crosses.
+xen1     en_slow  en_b     vloc  vss    vss  phasegen_inv  wn=0.5u  wp=1.5u  l=2u   $ long, limits crowbar on the slow edge
 xen2     en_b     en_ok    vloc  vss    vss  phasegen_inv
 
 * rail enable, on from en_fast until en_ok has fallen

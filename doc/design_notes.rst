@@ -233,8 +233,11 @@ vdrv pulled to vss in power-down
 
 Rail switch gate above vdda
    The inverter that drives the rail switch took en straight from the level shifter, and the
-   edge coupled its output 91 mV above vdda at ff_hot. en passes an RC filter of 100 kohm and
-   50 fF first, as in the bias cell.
+   edge coupled its output 91 mV above vdda at ff_hot. An RC filter of 100 kohm and 50 fF in
+   front of it did not cure it on the extracted core, where the en route runs beside en_b
+   (0.41 fF) and still lifted en_b to 3.69 V at ff_hot (wake and power-down benches, run of
+   2026-12-20). The inverter's PMOS now hangs from enl, a diode-connected PMOS below vdda, so
+   en_b idles about one threshold under vdda and its kick stays below 3.6 V.
 
 1.10 Benches
 ------------
@@ -272,6 +275,25 @@ Sequencer on kit cells in long runs
    truncation tolerance to 1, as the co-simulation does.
 
 Power-down current after a cycle
-   After en falls the current decays for about 4 us at ss_cold (72 uA, then 20 uA, then
-   0.54 uA at 3.4 us), so the second current window of the power-down bench starts 3.9 us
-   after the disable.
+   After en falls the local rails of the shifters, the bias and the phase generator recharge
+   through their diodes, and the current decays as about 1/t. At ff_hot it still read
+   1.10 uA 4 us after the disable (1.46, 1.15, 0.94 and 0.79 uA in successive 0.5 us
+   windows). The second current window of the power-down bench opens 9 us after the disable.
+
+1.11 Transient solver
+---------------------
+
+Schmitt trigger without capacitance
+   The enable filter's Schmitt trigger in the phase generator snapped with nothing but device
+   capacitance on its output and its two stack nodes, and the run stopped there with a time
+   step of 1e-20 s (wake bench at tt, 0.9 us after en). It stopped at the same instant with
+   the trapezoidal method, a reltol of 1e-3, a gmin of 1e-10 or 50 iterations per step. The
+   output has 40 fF and each stack node 15 fF, and the snap takes a few nanoseconds.
+
+First clock edge into the clock shifter
+   With the sequencer on kit cells, the first clock edge that the clock gate let through
+   stopped the supply bench at tt at 3.0007 us, at the same instant with the trapezoidal
+   method or a reltol of 1e-3. A charge tolerance of 1e-16 cured it but doubled the run time,
+   and a gmin of 1e-10 cured it but not the Schmitt case. The solver adds 1 fF from every node
+   to ground (cshunt), about the wire capacitance of the shortest route, so that no node of a
+   regenerative loop is left without capacitance. It cured both cases at no cost in time.

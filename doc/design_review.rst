@@ -126,13 +126,15 @@ eased. The table lists each failing case with its fix and the row or run that co
      - serious
      - The autozero and CMFB PMOS switches sit in an n-well on vwell, a rail one PMOS threshold
        above vcm that the bias cell drives.
-     - AZSW_ROWS; row function at 3.6 V on ss_cold
+     - rows azsw_ron, refresh_ron and well_rail at vdda 3.0 and 3.6 V and vcm 1.45 and
+       1.55 V; row function_cold_high_supply
    * - R16
      - At ss, -40 C, 3.6 V the stack node between xop1 and xop2 of the bias cell floated to
        -1.05 V and was kicked to -1.28 V after en, 3.81 V across xop1.
      - serious
-     - BIAS_FIX
-     - row device_stress at 3.6 V on ss_cold
+     - ox and vn are tied to vss by a small NMOS while their stacks are off, and the pnp
+       emitters are tied to vss in power-down.
+     - row stress_cold_high_supply
    * - R17
      - In power-down at ff_hot vdrv crept to 3.53 V with the clamps on, so a -0.8 V dip put
        3.71 V from a clamp gate to its drain. Stress was judged on the channel bench only.
@@ -175,7 +177,7 @@ eased. The table lists each failing case with its fix and the row or run that co
        sources, and its switches were a quarter of the cells' size.
      - minor
      - The loop bench uses the bias cell, the core, refsw, azsw, ota and cmfb themselves.
-     - rows stability, cm_stability, LOOP_VCM_ROW
+     - rows stability, cm_stability, vcm_buffer_stability
    * - R23
      - Five figures of the phasegen bench were printed and judged by nothing. The ramp bench's
        count of invalid reads was zero also when ready never rose. The start-up bench clamped
@@ -184,7 +186,7 @@ eased. The table lists each failing case with its fix and the row or run that co
      - Rows for every printed figure, a count of reads with ready high, measured start-up
        times of the reference current and of vcm.
      - rows hold_node_release, track_after_reset, precharge_phases, idle_phases,
-       powerdown_phases, ramp_ready_reads, STARTUP_ROWS
+       powerdown_phases, ramp_ready_reads, startup, startup_vcm
    * - R24
      - The power-down current was measured from power-up only.
      - minor
@@ -194,7 +196,9 @@ eased. The table lists each failing case with its fix and the row or run that co
      - With en rising at some phases of clk, the transient stopped with a time step too small at
        the bias PNP 80 to 90 ns after a rising clk edge.
      - minor
-     - EN_PHASE_FIX
+     - The Schmitt trigger of the phase generator's enable filter had no capacitance on its
+       nodes and stopped the solver as it snapped. Its output and stack nodes are loaded,
+       and the solver adds 1 fF from every node to ground.
      - wake bench with en at several phases, rows wake_time and wake_error
    * - R26
      - The stress measurement's reversed-order test repeated the first case, and an unknown
