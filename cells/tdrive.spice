@@ -15,7 +15,10 @@ xenc     enf    vss   cap_cmim                    w=6u    l=6u            $ 50 f
 * kick a node held at vdda past 3.6 V at ff_hot.
 xenl     enl    enl   vdda  vdda  sg13_hv_pmos  w=0.5u  l=1u    ng=1   $ diode, carries only leakage in power-down
 xenbp    en_b   enf   enl   vdda  sg13_hv_pmos  w=0.5u  l=4u    ng=1   $ long, en only reaches the shifter's rail
-xenbn    en_b   enf   vss   vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
+* en_b likewise bottoms out above vss, because the phi1 route couples the hold edge into
+* it, and the rail switch's gate would sit under vss with vdda on its drain.
+xenbn    en_b   enf   enfl  vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
+xenfl    enfl   enfl  vss   vss   sg13_hv_nmos  w=0.5u  l=1u    ng=1   $ diode, carries only leakage while enabled
 xcut     top    en_b  vdda  vdda  sg13_hv_pmos  w=2u    l=1u    ng=1   $ 20 mV at 2 uA, its leakage flows into vcore in power-down
 xrail    vdrv   vdrv  top   vdda  sg13_hv_pmos  w=20u   l=0.5u  ng=4   $ 0.75 V drop at 1 uA, ss_cold
 xhold    vdrv   en    vcore vdrv  sg13_hv_pmos  w=1u    l=0.45u ng=1   $ on only while en is low

@@ -234,12 +234,18 @@ TRACKS = {'en': 11.6, 'en_b': 12.2, 'phi1': 12.8, 'phi1c': 13.4, 'outer_b': 14.0
 CHANNEL = Channel(HALF, TRACKS)
 
 # supply rails on Metal2, each with its tap strip
+# The enable inverter's NMOS source has a stretch of its own (enfl), so the
+# p-tap is tied only on the vss parts. vss crosses enfl on Metal4, because the
+# input risers beside the stretch block Metal3.
 VSS_RAIL = (5.55, 6.55)
 UPPER_RAIL = (24.75, 25.7)
-box(HALF, M2, -106.5, VSS_RAIL[0], 0.0, VSS_RAIL[1])
+box(HALF, M2, -106.5, VSS_RAIL[0], -31.8, VSS_RAIL[1])
+box(HALF, M2, -31.35, VSS_RAIL[0], -24.15, VSS_RAIL[1])
+box(HALF, M2, -23.8, VSS_RAIL[0], 0.0, VSS_RAIL[1])
 tap(HALF, 'p', -106.5, 5.5, -25.0, 6.0)
-for x in range(-105, -25, 2):
+for x in range(-105, -32, 2):
     via(HALF, M1, x + 0.5, 5.75)
+route(HALF, [(M2, -33.0, 6.05), (M4, -33.0, 6.05), (M4, -21.0, 6.05), (M2, -21.0, 6.05)])
 
 # input and gate-line corridor between driver and T-switch
 X_INPUT = {'phi1': -22.0, 'phi1c': -22.6, 'en': -23.2}
@@ -270,6 +276,13 @@ inverter('outer1', -46.6, 3.6, (1, 0.45, 1), (2, 0.45, 1), output='outer_b', inp
 
 # enable inverter, vdda well, driven from the filtered enable
 inverter('enable', -30.0, 6.0, (1, 0.45, 1), (0.5, 4, 1), output='en_b', input='enf')
+
+# enfl diode left of the enable inverter
+# Gate and drain drop onto the enfl stretch of the rail, and the source bus
+# steps down onto the vss part beside it.
+enfl_diode = Mos(HALF, 'n', -32.2, Y_NMOS, 0.5, 1, 1, gate_x=1.53)
+wire(HALF, M2, [enfl_diode.gate, (enfl_diode.gate[0], 6.05)], 0.3)
+wire(HALF, M2, [(-32.05, enfl_diode.bus_y['a']), (-32.05, 6.05)], 0.3)
 
 # enl diode above the upper rail, vdda well
 # Drain and gate drop onto the enl stretch of the rail, and the source strip
@@ -304,10 +317,11 @@ stack(HALF, -42.45, hold.bus_y['a'], M2, M4)
 wire(HALF, M4, [(-42.45, hold.bus_y['a']), (-42.45, 1.0), (0.0, 1.0)], 0.3)
 
 # bleed to vss, along the bottom
+# Its source rises right of the enfl stretch, onto the vss part.
 bleed = Mos(HALF, 'n', -106.0, Y_BLEED, 0.3, 80, 1, gate_x=64.5)
 riser(HALF, -105.85, bleed.bus_y['a'], TRACKS['vdrv'])
 CHANNEL.reach('vdrv', -105.85)
-wire(HALF, M2, [(-25.47, bleed.bus_y['b']), (-25.1, bleed.bus_y['b']), (-25.1, VSS_RAIL[0])], 0.3)
+wire(HALF, M2, [(-25.47, bleed.bus_y['b']), (-23.5, bleed.bus_y['b']), (-23.5, VSS_RAIL[0])], 0.3)
 riser(HALF, bleed.gate[0], bleed.gate[1], TRACKS['en'])
 CHANNEL.reach('en', bleed.gate[0])
 
