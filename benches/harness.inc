@@ -28,3 +28,6 @@ cloadn  outn  0  1p
 
 * Top plates have no DC path while they hold, so every node gets 1 Tohm to ground.
 .option rshunt=1e12
+
+* solver
+.option klu

@@ -16,7 +16,7 @@ xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
 xdut    ks sw outp outn clk_gated bias_en run bias_ok vdda vcore 0  channel
 cloadp  outp  0  1p
 cloadn  outn  0  1p
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 * ======================================================================
 * Stimulus
@@ -37,7 +37,7 @@ rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
 .save v(ks) v(sw) v(outp) v(outn) v(ready) v(vcore)
-.tran 10n 22.92u uic
+.tran 20n 22.92u uic
 
 * ======================================================================
 * Measurements

@@ -93,9 +93,12 @@ xencap1  en_fast  vss      cap_cmim   w=8u    l=8u                         $ 96 
 xenres2  en_fast  en_slow  vss  rppd  w=0.5u  l=92u  b=20                  $ 1 Mohm
 xencap2  en_slow  vss      cap_cmim   w=18u   l=18u                        $ 0.49 pF, 0.5 us
 * A Schmitt trigger here stopped the solver as it snapped, so a long inverter
-* takes the slow edge. Nothing else switches while en_slow crosses.
-xen1     en_slow  en_b     vloc  vss    vss  phasegen_inv  wn=0.5u  wp=1.5u  l=2u   $ long, limits crowbar on the slow edge
-xen2     en_b     en_ok    vloc  vss    vss  phasegen_inv
+* takes the slow edge. Nothing else switches while en_slow crosses. Its output
+* drives one gate only, because the hold edge kicked it 0.43 V below vss while
+* it also drove xhold.
+xen1     en_slow  en_x     vloc  vss    vss  phasegen_inv  wn=0.5u  wp=1.5u  l=2u   $ long, limits crowbar on the slow edge
+xen2     en_x     en_ok    vloc  vss    vss  phasegen_inv
+xen3     en_ok    en_b     vloc  vss    vss  phasegen_inv
 
 * rail enable, on from en_fast until en_ok has fallen
 * The bleed must outlast the phase edges at power-down, or the floor sinks

@@ -74,6 +74,17 @@ Weak DC paths
    With 100 Tohm from each top plate to its output, femtoampere leakage set the top plates. The
    bench uses 1 Gohm, which adds under 2 uV in the band that is integrated.
 
+Sampled term under kT/C
+   The first bench read the voltage across Cs in the track, 43.4 uV at tt, under 2kT/Cs
+   (45.5 uV), and replaced it by that constant. The voltage across Cs is not the charge that
+   the hold keeps. The bench now integrates the difference of the two autozero switch currents
+   on a copy of Cs, which is the charge frozen when phi1e opens, and it reads 56.7 uV at tt
+   (noise bench, run of 2026-12-20, extracted core, other cells schematic). Summed device by
+   device from the per-source noise of that run, 48.2 uV comes from the OTA, 27.5 uV from the
+   two autozero switches and 11.5 uV from the T-switches. The passive switches read under
+   2kT/Cs because the OTA's loop, not a single resistor, sets the top plate's bandwidth in the
+   track, and the OTA's own noise takes their place. No constant enters the figure.
+
 1.4 Terminal stress at the fast corner
 --------------------------------------
 
@@ -283,12 +294,16 @@ Power-down current after a cycle
 1.11 Transient solver
 ---------------------
 
-Schmitt trigger without capacitance
+Schmitt trigger in the enable filter
    The enable filter's Schmitt trigger in the phase generator snapped with nothing but device
    capacitance on its output and its two stack nodes, and the run stopped there with a time
    step of 1e-20 s (wake bench at tt, 0.9 us after en). It stopped at the same instant with
-   the trapezoidal method, a reltol of 1e-3, a gmin of 1e-10 or 50 iterations per step. The
-   output has 40 fF and each stack node 15 fF, and the snap takes a few nanoseconds.
+   the trapezoidal method, a reltol of 1e-3, a gmin of 1e-10 or 50 iterations per step. With
+   40 fF on the output and 15 fF on each stack node it still stopped at ff_hot. A long
+   inverter takes the slow edge instead, since nothing else switches while en_slow crosses.
+   Driving xhold as well, that weak inverter was kicked 0.43 V below vss at the hold edge
+   (3.63 V across its PMOS at ff_hot), so it drives one inverter only and a third inverter
+   gives en_b.
 
 First clock edge into the clock shifter
    With the sequencer on kit cells, the first clock edge that the clock gate let through
@@ -297,3 +312,10 @@ First clock edge into the clock shifter
    and a gmin of 1e-10 cured it but not the Schmitt case. The solver adds 1 fF from every node
    to ground (cshunt), about the wire capacitance of the shortest route, so that no node of a
    regenerative loop is left without capacitance. It cured both cases at no cost in time.
+
+Truncation tolerance
+   A truncation tolerance of 7 for the co-simulated benches (xtrtol) saved a quarter of the
+   settle bench's time, but in that run the power-down bench stopped at the start of a track
+   at ff_hot, as it had at 7 before, and the wake bench 0.53 us after en. Both stay at 1. The
+   benches save time with a larger largest step where nothing switches and with KLU, which
+   gives the same figures about 10% sooner.

@@ -170,8 +170,9 @@ eased. The table lists each failing case with its fix and the row or run that co
      - The noise bench read the sampled term at 43.4 uV, under 2kT/Cs, and replaced it by that
        constant, which dropped the OTA's autozero noise.
      - minor
-     - NOISE_FIX
-     - row noise and NOISE_ROWS
+     - The bench integrates the difference of the two autozero switch currents on a copy of Cs,
+       which is the charge frozen when phi1e opens, and prints each term with no floor.
+     - rows noise, noise_sampled and noise_hold
    * - R22
      - The loop bench took ib, vcm and vdrv from bench sources, its phases from behavioural
        sources, and its switches were a quarter of the cells' size.
