@@ -19,6 +19,10 @@ xenbp    en_b   enf   enl   vdda  sg13_hv_pmos  w=0.5u  l=4u    ng=1   $ long, e
 * it, and the rail switch's gate would sit under vss with vdda on its drain.
 xenbn    en_b   enf   enfl  vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
 xenfl    enfl   enfl  vss   vss   sg13_hv_nmos  w=0.5u  l=1u    ng=1   $ diode, carries only leakage while enabled
+* Both diodes only source current, so each stretch needs a capacitor to hold it
+* against the enf edge, which couples through the inverter's gates.
+xenlc    enl    vss   cap_cmim                    w=8u    l=8u            $ about 100 fF, enl kicked above vdda without it
+xenflc   enfl   vss   cap_cmim                    w=8u    l=8u            $ about 100 fF, enfl kicked below vss without it
 xcut     top    en_b  vdda  vdda  sg13_hv_pmos  w=2u    l=1u    ng=1   $ 20 mV at 2 uA, its leakage flows into vcore in power-down
 xrail    vdrv   vdrv  top   vdda  sg13_hv_pmos  w=20u   l=0.5u  ng=4   $ 0.75 V drop at 1 uA, ss_cold
 xhold    vdrv   en    vcore vdrv  sg13_hv_pmos  w=1u    l=0.45u ng=1   $ on only while en is low

@@ -383,6 +383,25 @@ wire(HALF, M4, [(-101.8, 44.0), (-101.8, TRACKS['enf'])], 0.3)
 stack(HALF, -101.8, TRACKS['enf'], M2, M4)
 CHANNEL.reach('enf', -101.8, drop=False)
 
+# enl and enfl caps, between the driver and the array
+# Both bottom plates sit on one Metal5 plate joined to the vdrv decap's, on vss.
+stretch_cap = LAYOUT.create_cell('cmim', 'SG13_dev', {'w': '8u', 'l': '8u'})
+for x in (-62.0, -52.0):
+    HALF.insert(db.DCellInstArray(stretch_cap.cell_index(), db.DTrans(x, 29.5)))
+box(HALF, M5, -67.8, 28.9, -43.4, 38.1)
+
+# enl: from the diode's gate wire over the upper rail
+route(HALF, [(M2, diode.gate[0], 25.8), (TM1, diode.gate[0], 25.8), (TM1, -48.0, 25.8),
+             (TM1, -48.0, 33.5)])
+
+# enfl: from the diode's gate wire across the channel
+# It runs on Metal5 under the enl route, because the band between the PMOS row
+# and the hp bus holds only one TopMetal1 track (TM1.b), and a lower track
+# would pass over the phi1 and phi1c gates.
+route(HALF, [(M2, enfl_diode.gate[0], 7.4), (M5, enfl_diode.gate[0], 7.4),
+             (M5, enfl_diode.gate[0], 25.8), (M5, -58.0, 25.8), (TM1, -58.0, 25.8),
+             (TM1, -58.0, 33.5)])
+
 # inputs: stubs from the bottom buses to the tracks
 for net, x in X_INPUT.items():
     riser(HALF, x, Y_INPUT[net], TRACKS[net])
