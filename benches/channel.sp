@@ -34,7 +34,7 @@ xpower  ks sw hs_src ls_src out  powerstage
 * The hv terminals of the channel for its stress figure, and the measured nodes
 .include ../build/channel.save
 .save v(ks) v(sw) v(outp) v(outn) v(clk) v(vdda) v(vcore) v(xdut.phi1e_b)
-.tran 5n 9.92u uic
+.tran 2n 9.92u uic
 
 * ======================================================================
 * Measurements

@@ -53,7 +53,7 @@ vout    out  0  1.1
 .include ../build/channel.save
 .save v(ks) v(sw) v(outp) v(outn) v(ks_r) v(sw_r) v(outp_r) v(outn_r) v(ready) v(vcore)
 .csparam sw_dip = {sw_dip}
-.tran 5n 4.02u uic
+.tran 1n 4.02u uic
 
 * ======================================================================
 * Measurements

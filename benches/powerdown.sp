@@ -49,7 +49,7 @@ rsw     sw_src  sw  0.2
 * The hv terminals of the channel for its stress figure, and the measured nodes
 .include ../build/channel.save
 .save v(en) v(run) v(bias_ok) v(vcore) v(xdut.vdrv_p) v(xdut.vdrv_n) i(vdda) i(vcore)
-.tran 20n 16.5u uic
+.tran 5n 16.5u uic
 
 * ======================================================================
 * Measurements

@@ -37,7 +37,7 @@ rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
 .save v(ks) v(sw) v(outp) v(outn) v(ready) v(vcore)
-.tran 20n 22.92u uic
+.tran 10n 22.92u uic
 
 * ======================================================================
 * Measurements

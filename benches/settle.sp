@@ -32,7 +32,7 @@ rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
 .save v(ks) v(sw) v(outp) v(outn)
-.tran 5n 5.95u uic
+.tran 1n 5.95u uic
 
 * ======================================================================
 * Measurements

@@ -27,7 +27,7 @@ rks     ks_src  ks  0.5
 rsw     sw_src  sw  0.5
 
 .save v(ready) v(vcore) i(vdda) i(vcore)
-.tran 5n 5u uic
+.tran 1n 5u uic
 
 * ======================================================================
 * Measurements

@@ -52,7 +52,7 @@ rsw     sw_src  sw  0.5
 * The hv terminals of the channel for its stress figure, and the measured nodes
 .include ../build/channel.save
 .save v(win) v(en) v(ready) v(bias_ok) v(vcore)
-.tran 20n 25.36u uic
+.tran 5n 25.36u uic
 
 * ======================================================================
 * Measurements

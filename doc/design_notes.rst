@@ -250,6 +250,18 @@ Rail switch gate above vdda
    2026-12-20). The inverter's PMOS now hangs from enl, a diode-connected PMOS below vdda, so
    en_b idles about one threshold under vdda and its kick stays below 3.6 V.
 
+Rail switch gate below vss
+   With en_b at vss the phi1 route coupled each hold edge into it, 6 mV below vss at ff_hot,
+   so 3.606 V stood from the rail switch's gate to its drain on vdda. The inverter's NMOS hangs
+   from enfl, a diode-connected NMOS above vss.
+
+Diode stretches without capacitance
+   Each of those diodes only sources current, so the enf edge, coupled through the inverter's
+   gate capacitance, pumped enl to 3.81 V and en_b to 3.75 V at ff_hot (power-down bench).
+   enl and enfl each hold 100 fF to vss. A bench copy on the extracted core at ff_hot shows
+   enl at most 94 mV under vdda and enfl at least -25 mV, when en falls and the inverter's
+   NMOS is already off.
+
 1.10 Benches
 ------------
 
