@@ -14,7 +14,9 @@ xenc     enf    vss   cap_cmim                    w=6u    l=6u            $ 50 f
 * en_b tops out a threshold below vdda, because the en edge couples into it and would
 * kick a node held at vdda past 3.6 V at ff_hot.
 xenl     enl    enl   vdda  vdda  sg13_hv_pmos  w=0.5u  l=1u    ng=1   $ diode, carries only leakage in power-down
-xenbp    en_b   enf   enl   vdda  sg13_hv_pmos  w=0.5u  l=4u    ng=1   $ long, en only reaches the shifter's rail
+* Its well sits on enl too, because a dip of sw coupled enf 0.4 mV under vss, with
+* vdda on the well 3.6004 V from the gate at ff_hot.
+xenbp    en_b   enf   enl   enl   sg13_hv_pmos  w=0.5u  l=4u    ng=1   $ long, en only reaches the shifter's rail
 * en_b likewise bottoms out above vss, because the phi1 route couples the hold edge into
 * it, and the rail switch's gate would sit under vss with vdda on its drain.
 xenbn    en_b   enf   enfl  vss   sg13_hv_nmos  w=1u    l=0.45u ng=1

@@ -253,13 +253,15 @@ Y_INPUT = {'phi1': 0.8, 'phi1c': 1.4, 'en': 2.0}
 X_GATE = {'outer': -19.0, 'inner': -19.6, 'clamp': -20.2}
 
 
-def inverter(name, slot, width, nmos, pmos, output, input):
+def inverter(name, slot, width, nmos, pmos, output, input, shift=0.0):
     # one column: NMOS below the channel, flipped PMOS above, sources on the rails
+    # A shifted PMOS keeps its buses and gate pad under the column's risers.
     x_out, x_gate = slot + 0.35, slot + width - 0.35
     span = (0.15 - 0.8, width - 0.15 - 0.8)
+    reach = (span[0] - shift, span[1] - shift)
     n = Mos(HALF, 'n', slot + 0.8, Y_NMOS, *nmos, span=span, rail=span, gate_x=x_gate - slot - 0.8)
-    p = Mos(HALF, 'p', slot + 0.8, Y_PMOS, *pmos, flip=True, span=span, rail=span,
-            gate_x=x_gate - slot - 0.8)
+    p = Mos(HALF, 'p', slot + 0.8 + shift, Y_PMOS, *pmos, flip=True, span=reach, rail=reach,
+            gate_x=x_gate - slot - 0.8 - shift)
     riser(HALF, x_out, n.bus_y['a'], p.bus_y['a'])
     riser(HALF, x_gate, n.gate[1], p.gate[1])
     CHANNEL.reach(output, x_out)
@@ -274,8 +276,10 @@ inverter('inner1', -53.8, 3.6, (1, 0.45, 1), (2, 0.45, 1), output='inner_b', inp
 inverter('outer2', -50.2, 3.6, (3, 0.45, 1), (6, 0.45, 2), output='outer',   input='outer_b')
 inverter('outer1', -46.6, 3.6, (1, 0.45, 1), (2, 0.45, 1), output='outer_b', input='phi1')
 
-# enable inverter, vdda well, driven from the filtered enable
-inverter('enable', -30.0, 6.0, (1, 0.45, 1), (0.5, 4, 1), output='en_b', input='enf')
+# enable inverter, driven from the filtered enable
+# Its PMOS sits 1.72 um right of the column in an n-well of its own on enl, so
+# the vdda well ends 1.8 um to its left (NW.b1).
+inverter('enable', -30.0, 6.0, (1, 0.45, 1), (0.5, 4, 1), output='en_b', input='enf', shift=1.72)
 
 # enfl diode left of the enable inverter
 # Gate and drain drop onto the enfl stretch of the rail, and the source bus
@@ -284,14 +288,16 @@ enfl_diode = Mos(HALF, 'n', -32.2, Y_NMOS, 0.5, 1, 1, gate_x=1.53)
 wire(HALF, M2, [enfl_diode.gate, (enfl_diode.gate[0], 6.05)], 0.3)
 wire(HALF, M2, [(-32.05, enfl_diode.bus_y['a']), (-32.05, 6.05)], 0.3)
 
-# enl diode above the upper rail, vdda well
-# Drain and gate drop onto the enl stretch of the rail, and the source strip
-# lands on the vdda part beside it. The well bump stays under 3 um wide,
+# enl diode above the upper rail, on a bump of the vdda well over the cut
+# The source strip lands on the vdda part of the rail, and gate and drain step
+# right over it onto the enl stretch. The well bump stays under 3 um wide,
 # because the deck grows nBuLay into wider wells and this one would then
 # leave a notch against the row's (NBL.b).
-diode = Mos(HALF, 'p', -24.8, 26.85, 0.5, 1, 1, gate_x=0.15)
-wire(HALF, M2, [diode.gate, (diode.gate[0], 25.2)], 0.3)
-box(HALF, 'nwell', -25.42, 26.0, -22.5, 28.6)
+diode = Mos(HALF, 'p', -32.2, 26.85, 0.5, 1, 1, gate_x=0.15)
+X_ENL = -29.5
+wire(HALF, M2, [(diode.gate[0], diode.bus_y['a']), diode.gate, (X_ENL, diode.gate[1]),
+                (X_ENL, 25.4)], 0.3)
+box(HALF, 'nwell', -32.82, 26.0, -29.9, 28.6)
 
 # rail device and rail cut, vdda well
 # xrail's source is top, so its b bus stays apart from the vdda rail.
@@ -325,27 +331,32 @@ wire(HALF, M2, [(-25.47, bleed.bus_y['b']), (-23.5, bleed.bus_y['b']), (-23.5, V
 riser(HALF, bleed.gate[0], bleed.gate[1], TRACKS['en'])
 CHANNEL.reach('en', bleed.gate[0])
 
-# wells and thick oxide of the driver
+# wells and thick oxide of the driver: vdrv, vdda, enl
 box(HALF, 'tgo', -64.6, Y_NMOS - 0.52, -24.0, Y_NMOS + 3.9)
 box(HALF, 'tgo', -64.6, Y_PMOS - 3.9, -40.2, Y_PMOS + 0.62)
-box(HALF, 'tgo', -38.0, Y_PMOS - 5.9, -24.0, Y_PMOS + 0.62)
+box(HALF, 'tgo', -38.0, Y_PMOS - 5.9, -29.9, Y_PMOS + 0.62)
 box(HALF, 'nwell', -64.6, Y_PMOS - 3.62, -39.9, Y_PMOS + 2.65)
-box(HALF, 'nwell', -38.1, Y_PMOS - 5.62, -23.7, Y_PMOS + 2.65)
+box(HALF, 'nwell', -38.1, Y_PMOS - 5.62, -29.9, Y_PMOS + 2.65)
+box(HALF, 'nwell', -28.1, Y_PMOS - 1.12, -22.18, Y_PMOS + 2.65)
 tap(HALF, 'n', -64.2, 25.25, -40.3, 25.75)
-tap(HALF, 'n', -37.7, 25.25, -24.1, 25.75)
+tap(HALF, 'n', -37.7, 25.25, -30.3, 25.75)
+tap(HALF, 'n', -27.7, 25.25, -22.6, 25.75)
 
 # upper rails: vdrv for the gate chains and the hold device, vdda and enl for the enable side
-# The enable inverter's source has a stretch of its own, so the n-tap is tied
-# only on the vdda parts, and vdda crosses enl on Metal3.
+# The enable inverter's source has a stretch of its own, over the n-tap of its
+# own well, and vdda crosses enl on Metal3. The diode's source via also ties
+# the vdda tap at its right end.
 box(HALF, M2, -65.3, UPPER_RAIL[0], -40.6, UPPER_RAIL[1])
 box(HALF, M2, -32.9, UPPER_RAIL[0], -30.3, UPPER_RAIL[1])
-box(HALF, M2, -29.85, UPPER_RAIL[0], -24.15, UPPER_RAIL[1])
-box(HALF, M2, -23.8, UPPER_RAIL[0], 0.0, UPPER_RAIL[1])
+box(HALF, M2, -29.85, UPPER_RAIL[0], -22.45, UPPER_RAIL[1])
+box(HALF, M2, -22.0, UPPER_RAIL[0], 0.0, UPPER_RAIL[1])
 for x in range(-64, -41):
     via(HALF, M1, x + 0.5, 25.5)
-for x in (-32.5, -31.5, -30.5):
+for x in (-32.5, -31.5):
     via(HALF, M1, x, 25.5)
-route(HALF, [(M2, -31.0, 25.2), (M3, -31.0, 25.2), (M3, -22.6, 25.2), (M2, -22.6, 25.2)])
+for x in (-27.2, -26.2, -25.2, -24.2, -23.2):
+    via(HALF, M1, x, 25.5)
+route(HALF, [(M2, -31.0, 25.2), (M3, -31.0, 25.2), (M3, -21.6, 25.2), (M2, -21.6, 25.2)])
 
 # vdrv: port stub, decap, channel track and rail
 stub(HALF, M3, -65.1, 0.0, 25.2)
@@ -391,7 +402,7 @@ for x in (-62.0, -52.0):
 box(HALF, M5, -67.8, 28.9, -43.4, 38.1)
 
 # enl: from the diode's gate wire over the upper rail
-route(HALF, [(M2, diode.gate[0], 25.8), (TM1, diode.gate[0], 25.8), (TM1, -48.0, 25.8),
+route(HALF, [(M2, X_ENL, 25.8), (TM1, X_ENL, 25.8), (TM1, -48.0, 25.8),
              (TM1, -48.0, 33.5)])
 
 # enfl: from the diode's gate wire across the channel
