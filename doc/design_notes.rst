@@ -262,6 +262,11 @@ Diode stretches without capacitance
    enl at most 94 mV under vdda and enfl at least -25 mV, when en falls and the inverter's
    NMOS is already off.
 
+Gate of the enable inverter's PMOS below vss
+   Each dip of sw to -0.8 V coupled enf 0.4 mV under vss through the route capacitance, and
+   with its well on vdda the inverter's PMOS saw 3.6004 V from gate to well at ff_hot
+   (power-down bench, run of 2026-12-20). That PMOS sits in an n-well of its own on enl.
+
 1.10 Benches
 ------------
 

@@ -30,19 +30,26 @@ The blocks are listed in the table below.
 
 | cell | content |
 |---|---|
+| core | the drawn cell: both T-switches, both tdrive cells with their vdrv rails and decaps, and holdcap, under a vss plate on TopMetal2 |
 | tswitch | outer and inner series hv NMOS, mid-node clamp, bodies on vss |
 | tdrive | gate drivers of one T-switch on the vdrv rail, and that rail |
-| holdcap | two 4 pF cap_cmim of six units each, bottom plate on the hold node |
-| fbcap | two feedback capacitors of one holdcap unit (Cs/6) |
+| holdcap | common-centroid cap_cmim array: Cs (six units a side) and Cf (one unit a side) |
 | refsw | phi2 switch from the hold node to vss, with its vdrv driver |
-| azsw | autozero switch, hv PMOS in its n-well |
+| azsw | autozero switch, hv PMOS in an n-well on the bias cell's well rail |
 | ota | fully differential folded cascode, NMOS input |
 | cmfb | switched-capacitor common-mode feedback, precharged while run is low |
-| bias | constant-gm beta multiplier on rppd, start-up, vcm reference, bias_ok |
+| bias | constant-gm beta multiplier on rppd, start-up, vcm reference, well rail, bias_ok |
 | lshift | vcore-to-vdda level shifter, forced low without vcore |
 | dshift | vdda-to-vcore level shifter for bias_ok |
 | phasegen | non-overlapping phases and the RC blanking delay |
 | sequencer | SystemVerilog on vcore (`rtl/sequencer.sv`) |
+
+The core is drawn by `layout/core.py`, one KLayout script on the kit's PCells, and
+`make layout` writes `build/gds/core.gds`. It measures 213.2 um by 208.0 um (44,346 um2,
+printed by `signoff run signoff/core.toml`). `doc/core_layout.png` is written from it by
+`layout/plot_core.py`.
+
+![core layout](doc/core_layout.png)
 
 ## 2. Ports
 
