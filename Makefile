@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 CONFIG  := signoff/isense.toml
-CONFIGS := signoff/core.toml signoff/isense.toml
+CONFIGS := signoff/core.toml signoff/isense.toml signoff/crossed.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 

@@ -42,6 +42,11 @@ ldcop    outp  vcm   1e12
 ldcon    outn  vcm   1e12
 ldcc     cmc   vbcm  1e12
 
+* The enable stretches of the drivers carry only leakage, so every node gets
+* 1 Tohm to ground as well, or the operating point was not found at -40 C and
+* at 85 C. It adds under 0.1 uV in the band that is integrated.
+.option rshunt=1e12
+
 * Start the solver from these levels, because its transient fallback leaves
 * the 1 TH paths open and settled the top plates and outputs at the wrong
 * levels at ss_cold.

@@ -36,7 +36,7 @@ def main(folder, corner, target):
     top.set_ylim(-20, 220)
     top.set_ylabel("mV")
     top.legend(loc="upper left", fontsize=8)
-    top.set_title(f"Channel bench, schematic, {raws[0].parent.name}", fontsize=9)
+    top.set_title(f"Channel bench at {raws[0].parent.name}, extracted core, other cells schematic", fontsize=9)
     bottom.plot(time, vectors["sw"], color="C3", linewidth=0.6)
     bottom.set_ylabel("sw (V)")
     bottom.set_xlabel("time (us)")

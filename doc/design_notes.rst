@@ -336,3 +336,94 @@ Truncation tolerance
    at ff_hot, as it had at 7 before, and the wake bench 0.53 us after en. Both stay at 1. The
    benches save time with a larger largest step where nothing switches and with KLU, which
    gives the same figures about 10% sooner.
+
+2. Crossed corners
+==================
+
+Each block's shortest bench ran once, outside CI, at the crossings of the specification's
+ranges that the three locked corners do not reach (`signoff sim` with a scratch configuration
+that adds these corners, run of 2026-12-20 at the commit that added this section, extracted
+core, other cells schematic). The passives and bipolars follow the process (wcs with ss, bcs
+with ff) except in the last two crossings, and vcore follows the process corner (1.08, 1.2 and
+1.32 V). The table lists the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 54
+
+   * - Crossing
+     - Process
+     - vdda
+     - Temperature
+     - Result
+   * - ss_m40_3v6
+     - ss
+     - 3.6 V
+     - -40 C
+     - noise found no operating point; nocore stopped (time step too small at 4.8 us)
+   * - ss_85_3v0
+     - ss
+     - 3.0 V
+     - 85 C
+     - noise found no operating point
+   * - ss_85_3v6
+     - ss
+     - 3.6 V
+     - 85 C
+     - noise found no operating point
+   * - ff_m40_3v0
+     - ff
+     - 3.0 V
+     - -40 C
+     - startup stopped (time step too small at 3.5 us); nocore stopped (at 4.6 us)
+   * - ff_m40_3v6
+     - ff
+     - 3.6 V
+     - -40 C
+     - every bench met its rows
+   * - ff_85_3v0
+     - ff
+     - 3.0 V
+     - 85 C
+     - every bench met its rows
+   * - tt_m40
+     - tt
+     - 3.3 V
+     - -40 C
+     - noise found no operating point
+   * - tt_85
+     - tt
+     - 3.3 V
+     - 85 C
+     - noise found no operating point; startup stopped (time step too small at 13.1 us)
+   * - ss_cold_bcs
+     - ss, passives bcs
+     - 3.0 V
+     - -40 C
+     - noise found no operating point
+   * - ff_hot_wcs
+     - ff, passives wcs
+     - 3.6 V
+     - 85 C
+     - every bench met its rows
+
+The benches were track and coupling (core), azsw (autozero and refresh switches, well rail),
+loop (OTA, CMFB and vcm buffer), startup (bias), phasegen, nocore (shifters without vcore),
+noise (the gain stage's operating points) and settle (the whole channel). Every figure that was
+measured met its row. The worst were settling 205.1 ns at ss_85_3v0, the track time constant
+1.15 ns at ss_85_3v0, the well rail 2.068 V at ff_hot_wcs (at least 2 V), the autozero switch
+4.40 kohm at ss_cold_bcs, the vdrv rail 2.115 V at ss_cold_bcs (at least 2.0 V), the blanking
+delay 61.3 to 101.2 ns, and the vcm buffer's phase margin 73.6 deg at ff_85_3v0.
+
+Noise operating point at the crossings
+   The drivers' enable stretches (enl, enfl) carry only leakage, and at six crossings the noise
+   bench's operating point was not the biased stage. With 1 Tohm from every node to ground, as
+   the loop bench needed at ss_cold, all ten crossings and the three corners find it, and the
+   figures at the corners did not move (68.87 uV at tt). The worst crossing reads 78.9 uV at
+   ff_85_3v0. The rows noise_typical_temperatures and noise_slow_crossings keep the crossings
+   that `at` reaches, and signoff/crossed.toml keeps ss_cold_bcs, where the passives differ.
+
+Solver stops in the start-up and no-vcore benches
+   The start-up bench stopped with a time step too small at ff_m40_3v0 and tt_85, and the
+   no-vcore bench at ss_m40_3v6 and ff_m40_3v0, each blaming the bias cell's pnp as the runs of
+   section 1.11 did. Their cause is not found, and they are listed in signoff/pending.
