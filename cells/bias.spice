@@ -145,14 +145,15 @@ xk2r  kick2  enb   vss     vss     sg13_hv_nmos  w=0.3u  l=0.45u  ng=1   $ reset
 * bias_ok
 * ======================================================================
 * Reference current check. The replica is a quarter of xm2 on four times
-* xr2, and y falls once the current passes 92 to 94 % of its final
-* value. The margin comes from xmc1 working at a higher drain voltage
-* than xm1.
+* xr2, and balances xmc1 at the final current. xmc4 mirrors three quarters
+* of the replica, so y falls a quarter short of that balance.
+* Keep that margin, because with xmc4 matched to xmc3 only the drain voltage
+* of xmc1 set it, and 5 of 30 mismatch samples never raised bias_ok.
 xmc1   y   n1   vss     vss     sg13_hv_nmos  w=1.25u  l=2u     ng=1   $ one unit finger, a quarter of xm1
 xmc2   dr  n1   sr      vss     sg13_hv_nmos  w=5u     l=2u     ng=4   $ a quarter of xm2
 xrr    sr  vss  vss     rppd                  w=1u     l=200u          $ four times xr2
 xmc3   dr  dr   vlocal  vlocal  sg13_hv_pmos  w=4u     l=8u     ng=1   $ long, for a small mirror error
-xmc4   y   dr   vlocal  vlocal  sg13_hv_pmos  w=4u     l=8u     ng=1   $ matched to xmc3
+xmc4   y   dr   vlocal  vlocal  sg13_hv_pmos  w=3u     l=8u     ng=1   $ three quarters of xmc3
 xoff8  y   enr  vlocal  vlocal  sg13_hv_pmos  w=1u     l=0.45u  ng=1   $ y high when off
 
 * hysteresis, y pulled to vss once bias_ok is high

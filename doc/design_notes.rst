@@ -337,6 +337,19 @@ Truncation tolerance
    benches save time with a larger largest step where nothing switches and with KLU, which
    gives the same figures about 10% sooner.
 
+1.12 Mismatch
+-------------
+
+bias_ok never rose in some samples
+   The offset bench's mismatch run in CI (30 samples at tt, run of 2026-12-20 at the commit
+   that added the crossed-corner table) lost 5 samples, in which run never rose. In sample 5
+   the current check's node y sat at 1.31 V after 8 us, with the reference current at its
+   final value. The check tripped where the replica balanced xmc1, and only the drain voltage
+   of xmc1 gave it margin, a few percent against the mismatch of small devices. xmc4 mirrors
+   three quarters of the replica, so the check trips a quarter short of balance, and all 30
+   samples measured (offset from -1.22 to 1.09 mV, mean and 3 sigma, `signoff sim` run of
+   the same day).
+
 2. Crossed corners
 ==================
 

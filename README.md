@@ -10,8 +10,9 @@ clocked by the converter's 1 MHz clock.
 
 ## 1. Block diagram
 
-The diagram shows one channel. Every leaf block is one SPICE subcircuit in `cells/`,
-and `cells/gainstage.spice` and `cells/channel.spice` are the levels above them.
+The diagram shows one channel. Every leaf block is one SPICE subcircuit in `cells/`.
+`cells/core.spice` is the drawn cell that holds the T-switches, their drivers and the
+capacitor array, and `cells/gainstage.spice` and `cells/channel.spice` are the levels above.
 
 ```
             T-switch (phi1)        Cs 4 pF                 Cf 0.667 pF
@@ -113,28 +114,36 @@ The stress figure at ff_hot is a device that sits exactly on the two rails, so i
 limit with no margin. The held-output plot of the channel bench at tt (`doc/held_output.png`,
 from run A, written by `benches/plot_channel.py`) shows (outp - outn)/6 against ks - sw.
 
-## 4. Building and testing
+## 5. Building and testing
 
 The project needs `signoff`, the sign-off tool of this machine, with ngspice, Icarus
-Verilog and Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy,
-matplotlib and pytest. The commands are:
+Verilog, Yosys and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy,
+scipy, matplotlib and pytest. The commands are:
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer's models, runs the channel bench at the typical corner and writes its held-output plot to `build/held_output.png` |
-| `make test` | builds everything, runs the unit tests of the project's measurement code, runs `signoff run signoff/isense.toml` whole and prints `signoff/pending` |
+| `make` | builds the sequencer's models and the core's layout, runs the channel bench at the typical corner and writes its held-output plot to `build/held_output.png` |
+| `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
+| `make layout-plot` | writes `doc/core_layout.png` from that layout |
+| `make test` | builds everything, runs the unit tests of the project's measurement code, runs `signoff run` on each configuration and prints `signoff/pending` |
 
-`signoff run` ends with one line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`, which CI prints. The locked
-limits are `signoff/isense.limits.toml`, and `signoff/isense.toml` defines the benches,
-the cells and the project's own rows. `.ci/run` installs the Python packages and calls
-`make test`.
+`signoff run` ends with one line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, which CI prints. There are
+three configurations:
 
-## 5. Open items
+| configuration | kind | content |
+|---|---|---|
+| `signoff/core.toml` | analog | the drawn core: DRC, LVS, capacitance extraction, its coupling and track rows at the three corners, and two planted faults |
+| `signoff/isense.toml` | models | every locked row of `signoff/isense.limits.toml` and the project's own rows, on the extracted core and the other cells' schematics |
+| `signoff/crossed.toml` | models | the noise row with slow devices at -40 C against fast resistors and capacitors |
+
+`.ci/run` installs the Python packages and calls `make test`.
+
+## 6. Open items
 
 `signoff/pending` lists what is not met or not built, each with its reason. The Python
-model, the sequencer's own bench and flow, the drawn and extracted core, the datasheet and
-the four planted faults are not built yet. The loop bench still takes the bias current, vcm
-and vdrv from bench sources. The design review of the plan is kept in
-`doc/design_review.rst`, and each failure met on the way, with its cause and fix, in
-`doc/design_notes.rst`.
+model, the sequencer's own bench and flow, their two planted faults and the datasheet are not
+built yet. The start-up and no-vcore benches stop with a time step too small at two crossed
+corners each, and nine benches take more CPU time than their budget (section 4). The design
+review is kept in `doc/design_review.rst`, and each failure met on the way, with its cause and
+fix, and the crossed-corner table in `doc/design_notes.rst`.
