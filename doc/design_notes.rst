@@ -333,9 +333,13 @@ First clock edge into the clock shifter
 Truncation tolerance
    A truncation tolerance of 7 for the co-simulated benches (xtrtol) saved a quarter of the
    settle bench's time, but in that run the power-down bench stopped at the start of a track
-   at ff_hot, as it had at 7 before, and the wake bench 0.53 us after en. Both stay at 1. The
-   benches save time with a larger largest step where nothing switches and with KLU, which
-   gives the same figures about 10% sooner.
+   at ff_hot, as it had at 7 before, and the wake bench 0.53 us after en. Both stay at 1.
+
+Largest step
+   A largest step of 5 ns in place of 1 ns stopped the supply bench at the start of a track at
+   all three corners, and 20 ns in place of 5 ns stopped the wake bench at the enable edge at
+   tt and ss_cold. The steps are back at their earlier values. KLU gives the same figures
+   about 10% sooner and is kept in the channel benches.
 
 1.12 Mismatch
 -------------
@@ -355,10 +359,11 @@ bias_ok never rose in some samples
 
 Each block's shortest bench ran once, outside CI, at the crossings of the specification's
 ranges that the three locked corners do not reach (`signoff sim` with a scratch configuration
-that adds these corners, run of 2026-12-20 at the commit that added this section, extracted
-core, other cells schematic). The passives and bipolars follow the process (wcs with ss, bcs
-with ff) except in the last two crossings, and vcore follows the process corner (1.08, 1.2 and
-1.32 V). The table lists the crossings.
+that adds these corners, run of 2026-12-20 on commit 750be5d and the noise bench again after
+its fix, extracted core, other cells schematic). The bias cell's current check changed after
+this run (section 1.12), and the crossings were not run again. The passives and bipolars
+follow the process (wcs with ss, bcs with ff) except in the last two crossings, and vcore
+follows the process corner (1.08, 1.2 and 1.32 V). The table lists the crossings.
 
 .. list-table::
    :header-rows: 1

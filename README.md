@@ -71,48 +71,140 @@ The macro has the ports below. Analog ports refer to vss, which is the substrate
 
 ## 3. Results
 
-The table lists every row of the locked limits and the project's own rows. Figures are
-the worst over the corners that the row runs at, from the schematic with estimated wire
-loads, unless the row says otherwise. Run A is `signoff run signoff/isense.toml` at commit
-3769a53 (2026-12-19), as CI runs it in a fresh clone. No figure comes from the model or
-from an extracted layout yet.
+The table lists every row of the locked limits and the project's own rows, with the worst
+figure over the corners that the row runs at, where it was reached, and the range over all
+its runs. Every figure comes from run A, `make test` in a fresh clone at commit 349bbde
+(2026-12-20), as CI runs it. The benches simulate the core's layout extraction (capacitance
+only) and the schematics of the other cells. The azsw, startup and phasegen benches do not
+contain the core, so their figures are the schematic's alone. No figure comes from the model,
+which is not built.
 
-| row | limit | worst | at | run | source |
+| row | limit | worst | at | range | source |
 |---|---|---|---|---|---|
-| function_tt | at most 6.75 mV | 0.630 mV | tt | A | schematic |
-| function | at most 6.75 mV | 0.843 mV | ss_cold | A | schematic |
-| device_stress | at most 3.6 V | 3.600 V | ff_hot | A | schematic |
-| hold_disturbance | at most 3 mV, extracted core | 1.3e-6 mV | ss_cold | A | schematic (core not drawn) |
-| gain | 5.88 to 6.12 | 5.9881 to 5.9890 | all | A | schematic |
-| settling | at most 400 ns, extracted core | 185.8 ns | ss_cold | A | schematic (core not drawn) |
-| noise | at most 150 uV rms | 60.1 uV | tt | A | schematic, .noise estimate |
-| wake_time | at most 5 us | 4.00 us | ss_cold | A | schematic |
-| wake_error | at most 1% | 0.0002% | ff_hot | A | schematic |
-| active_current | at most 500 uA | 199.5 uA | tt | A | schematic |
-| powerdown_current | at most 1 uA | 0.379 uA | ff_hot | A | schematic |
-| model_agreement | at most 3 mV | not built | | | open |
-| stability | at least 60 deg | 66.2 deg | ff_hot | A | schematic, bench sources for ib, vcm, vdrv |
-| cm_stability | at least 45 deg | 89.5 deg | ff_hot | A | schematic, bench sources for ib, vcm, vdrv |
-| startup | at most 2 us | 0.27 us | ss_cold | A | schematic |
-| logic_bench, logic_reset | 0 | not built | | | open |
-| flow rows (violations, derate, four slacks) | as locked | not built | | | open |
-| offset (stretch) | within 8 mV, mean and 3 sigma | -1.51 to 1.35 mV, 30 samples | tt | A | schematic |
-| dip_disturbance (stretch) | at most 1 mV | 4.6e-8 mV, ss_cold not measured | tt | A | schematic |
-| sampling_instant (own) | at most 10 ns | 3.2 ns | ss_cold | A | schematic |
-| ramp_ready_valid (own) | 0 reads | 0 | ss_cold | A | schematic |
-| nocore_current (own) | at most 1 uA | 0.034 uA | ff_hot | A | schematic |
-| nocore_phi1 (own) | at most 0.3 V | 0.057 V | ff_hot | A | schematic |
-| blanking_delay (own) | 50 to 120 ns | 67.4 to 91.4 ns | all | A | schematic |
-| hold_edge_delay (own) | at most 10 ns | 1.3 ns | ss_cold | A | schematic |
-| series_lag (own) | 1 to 3 ns | 1.57 to 2.03 ns | all | A | schematic |
-| break_before_make, _track (own) | at least 1 ns | 2.48 ns | ff_hot | A | schematic |
-| hold_node_reset (own) | at most 16 ns | 7.3 ns | ss_cold | A | schematic |
+| function_tt | at most 6.75 mV | 0.57932 mV | tt | 0.43697 to 0.57932 | extracted core, other cells schematic |
+| function | at most 6.75 mV | 0.64098 mV | ff_hot | 0.3956 to 0.64098 | extracted core, other cells schematic |
+| device_stress | at most 3.6 V | 3.5998 V | ff_hot | 3.599 to 3.5998 | extracted core, other cells schematic |
+| hold_disturbance | at most 3 mV | 6.9535e-07 mV | ss_cold | 1.4221e-07 to 6.9535e-07 | extracted core, other cells schematic |
+| gain | at least 5.88, at most 6.12 V/V | 6.0147 V/V | ff_hot | 6.0102 to 6.0147 | extracted core, other cells schematic |
+| settling | at most 400 ns | 190.75 ns | ss_cold | 137.64 to 190.75 | extracted core, other cells schematic |
+| noise | at most 150 uV rms | 68.87 uV rms | tt | 68.87 | extracted core, other cells schematic |
+| wake_time | at most 5 us | 3.9159 us | tt | 3.1652 to 3.9159 | extracted core, other cells schematic |
+| wake_error | at most 1 % | 0.0049019 % | ss_cold | 0.00045456 to 0.0049019 | extracted core, other cells schematic |
+| active_current | at most 500 uA | 209.64 uA | tt | 209.64 | extracted core, other cells schematic |
+| powerdown_current | at most 1 uA | 0.81419 uA | ff_hot | 0.67103 to 0.81419 | extracted core, other cells schematic |
+| model_agreement | at most 3 mV | not built | | | open, in signoff/pending |
+| stability | at least 60 deg | 79.579 deg | ss_cold | 79.579 to 91.97 | extracted core, other cells schematic |
+| cm_stability | at least 45 deg | 89.073 deg | ff_hot | 89.073 to 101.37 | extracted core, other cells schematic |
+| startup | at most 2 us | 0.31461 us | ss_cold | 0.12472 to 0.31461 | schematic |
+| logic_bench | at most 0  | not built | | | open, in signoff/pending |
+| logic_reset | at most 0  | not built | | | open, in signoff/pending |
+| flow_violations | at most 0  | not built | | | open, in signoff/pending |
+| flow_derate | at least 5 % | not built | | | open, in signoff/pending |
+| setup_slack_slow | at least 0 ns | not built | | | open, in signoff/pending |
+| hold_slack_slow | at least 0 ns | not built | | | open, in signoff/pending |
+| setup_slack_fast | at least 0 ns | not built | | | open, in signoff/pending |
+| hold_slack_fast | at least 0 ns | not built | | | open, in signoff/pending |
+| offset | at least -8, at most 8 mV | -1.2171 mV | tt | -1.2171 to 1.0928, mean and 3 sigma of 30 samples | extracted core, other cells schematic |
+| dip_disturbance | at most 1 mV | 3.2126e-07 mV | ss_cold | 1.0953e-07 to 3.2126e-07 | extracted core, other cells schematic |
+| sampling_instant | at most 10 ns | 3.622 ns | ss_cold | 2.632 to 3.622 | extracted core, other cells schematic |
+| function_cold_high_supply | at most 6.75 mV | 0.51562 mV | ss_cold vdd=3.6 | 0.44998 to 0.51562 | extracted core, other cells schematic |
+| stress_cold_high_supply | at most 3.6 V | 3.6000 V | ss_cold vdd=3.6 | 3.6000 | extracted core, other cells schematic |
+| ramp_ready_valid | at most 0  | 0  | ss_cold | 0 | extracted core, other cells schematic |
+| ramp_ready_reads | at least 1  | 3  | ss_cold | 3 | extracted core, other cells schematic |
+| nocore_current | at most 1 uA | 0.022548 uA | ff_hot | 0.022548 | extracted core, other cells schematic |
+| nocore_phi1 | at most 0.3 V | 0.029651 V | ff_hot | 0.029651 | extracted core, other cells schematic |
+| blanking_delay | at least 50, at most 120 ns | 68.134 ns | ff_hot | 68.134 to 92.426 | schematic |
+| hold_edge_delay | at most 10 ns | 1.384 ns | ss_cold | 1.055 to 1.384 | schematic |
+| series_lag | at least 1, at most 3 ns | 1.649 ns | ff_hot | 1.649 to 2.144 | schematic |
+| break_before_make | at least 1 ns | 2.592 ns | ff_hot | 2.592 to 3.585 | schematic |
+| break_before_make_track | at least 1 ns | 2.816 ns | ff_hot | 2.816 to 3.939 | schematic |
+| hold_node_reset | at most 16 ns | 7.658 ns | ss_cold | 5.737 to 7.658 | schematic |
+| hold_node_release | at least 1 ns | 1.977 ns | ff_hot | 1.977 to 2.646 | schematic |
+| track_after_reset | at least 1 ns | 4.808 ns | ff_hot | 4.808 to 6.844 | schematic |
+| precharge_phases | at least 1  | 1  | ff_hot | 1 to 1 | schematic |
+| idle_phases | at least 1  | 1  | ff_hot | 1 to 1 | schematic |
+| powerdown_phases | at least 1  | 1  | ff_hot | 1 to 1 | schematic |
+| hold_stress | at most 3.6 V | 3.5998 V | ff_hot | 3.5921 to 3.5998 | extracted core, other cells schematic |
+| dip_stress | at most 3.6 V | 3.5998 V | ff_hot | 3.5921 to 3.5998 | extracted core, other cells schematic |
+| powerdown_stress | at most 3.6 V | 3.5998 V | ff_hot | 3.5953 to 3.5998 | extracted core, other cells schematic |
+| wake_stress | at most 3.6 V | 3.5998 V | ff_hot | 3 to 3.5998 | extracted core, other cells schematic |
+| powerdown_vdrv | at most 3.4 V | 3.1698 V | ff_hot | 2.322 to 3.1698 | extracted core, other cells schematic |
+| hold_sw_low | at least -0.62, at most -0.58 V | -0.60742 V | ss_cold | -0.60742 to -0.59926 | extracted core, other cells schematic |
+| hold_sw_high | at least 3.58, at most 3.6 V | 3.5938 V | ff_hot | 3.5921 to 3.5938 | extracted core, other cells schematic |
+| dip_sw_low | at least -0.82, at most -0.78 V | -0.79445 V | ff_hot | -0.80534 to -0.79445 | extracted core, other cells schematic |
+| dip_sw_high | at least 3.58, at most 3.6 V | 3.5938 V | ff_hot | 3.5921 to 3.5938 | extracted core, other cells schematic |
+| powerdown_sw_low | at least -0.82, at most -0.78 V | -0.7999 V | ff_hot | -0.79995 to -0.7999 | extracted core, other cells schematic |
+| powerdown_sw_high | at least 3.58, at most 3.6 V | 3.595 V | tt | 3.595 to 3.595 | extracted core, other cells schematic |
+| azsw_ron | at most 10 kohm | 4.1464 kohm | ss_cold cm=1.45 vdd=3.6 | 1.1833 to 4.1464 | schematic |
+| refresh_ron | at most 50 kohm | 25.372 kohm | ss_cold cm=1.45 vdd=3.0 | 10.276 to 25.372 | schematic |
+| well_rail | at least 2.0 V | 2.0974 V | ff_hot cm=1.45 vdd=3.0 | 2.0974 to 2.2964 | schematic |
+| vcm_buffer_stability | at least 60 deg | 72.998 deg | ff_hot | 72.998 to 80.907 | extracted core, other cells schematic |
+| startup_vcm | at most 2 us | 0.99366 us | ss_cold | 0.34289 to 0.99366 | schematic |
+| noise_typical_temperatures | at most 150 uV rms | 75.76 uV rms | tt temp=85 | 60.164 to 75.76 | extracted core, other cells schematic |
+| noise_slow_crossings | at most 150 uV rms | 73.295 uV rms | ss_cold temp=85 vdd=3.0 | 57.639 to 73.295 | extracted core, other cells schematic |
+| noise_sampled | at most 75 uV rms | 56.69 uV rms | tt | 56.69 | extracted core, other cells schematic |
+| noise_hold | at most 60 uV rms | 39.107 uV rms | tt | 39.107 | extracted core, other cells schematic |
 
-The held disturbance reads near zero because the schematic has no coupling from sw to the
-top plates. It becomes a real figure once the core is drawn and extracted, which is open.
-The stress figure at ff_hot is a device that sits exactly on the two rails, so it meets the
-limit with no margin. The held-output plot of the channel bench at tt (`doc/held_output.png`,
-from run A, written by `benches/plot_channel.py`) shows (outp - outn)/6 against ks - sw.
+The stress rows reach 3.5998 to 3.6000 V wherever vdda is 3.6 V. The worst device is an
+input transistor of the OTA, which sees the whole rail from drain to source or body while the
+stage starts, so these rows meet the limit with no margin. The held disturbance reads about
+1e-7 mV because the extraction holds no sw route beside a top plate. The planted layout
+fault, which runs sw beside xn, reads 1.96 fF in the core's own coupling row, about 1.8 mV
+at the input. The offset row is a stretch row, judged as the mean and 3 sigma of 30 mismatch
+samples at tt: -1.22 to 1.09 mV, within 8 mV.
+
+The core's own rows come from run B, `signoff run signoff/core.toml` in the same clone. They
+are listed in the next table, with the extracted core at each corner.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| coupling_sw_xp | at most 1 fF | 3.582e-06 | 1.381e-06 | 4.358e-06 |
+| coupling_sw_xn | at most 1 fF | 0.0005828 | 0.0002253 | 0.01213 |
+| track_time_constant | at most 2 ns | 0.7132 | 0.7512 | 0.6554 |
+| track_error | at most 100 uV | 2.968 | 1.957 | 4.118 |
+| vdrv_enabled_max | at most 3.4 V | 2.707 | 2.274 | 3.138 |
+| vdrv_enabled_min | at least 2.0 V | 2.499 | 2.14 | 2.819 |
+| vdrv_powerdown | at most 3.4 V | 1.273 | 1.229 | 1.355 |
+
+Run A also ran `signoff/crossed.toml`: the noise row with slow devices at -40 C against fast
+passives reads 62.18 uV rms, within 150 uV. The held-output plot of the channel bench at tt
+(`doc/held_output.png`, from run A, written by `benches/plot_channel.py`) shows
+(outp - outn)/6 against ks - sw.
+
+![held output](doc/held_output.png)
+
+## 4. Run time
+
+Each bench's run time per corner is listed below, in minutes of wall time for one run while
+eight runs shared the eight cores in run A. The budget is the CPU time per corner of
+architecture section 6. Run A took 26.9 minutes of wall time and 184 CPU-minutes in all,
+with the three configurations, their faults and the unit tests.
+
+| bench | tt | ss_cold | ff_hot | budget | within |
+|---|---|---|---|---|---|
+| channel | 8.09 | 8.56 | 7.77 | 6 | no |
+| hold | 6.23 | 6.42 | 6.44 | 6 | no |
+| dip | 5.13 | 5.42 | 5.41 | 6 | yes |
+| wake | 9.79 | 10.12 | 9.12 | 6 | no |
+| settle | 2.92 | 3.07 | 2.83 | 3 | no |
+| ramp |  | 4.49 |  | 3 | no |
+| powerdown | 5.46 | 5.81 | 6.14 | 3 | no |
+| supply | 3.21 |  |  | 3 | no |
+| gain | 3.32 | 3.38 | 2.59 | 2 | no |
+| noise | 0.06 | 0.06 |  | 2 | yes |
+| loop | 0.23 | 0.26 | 0.21 | 2 | yes |
+| startup | 1.31 | 1.41 | 1.31 | 2 | yes |
+| phasegen | 0.79 | 0.78 | 0.81 | 2 | yes |
+| nocore |  |  | 0.36 | 2 | yes |
+| azsw | 0.03 | 0.04 | 0.02 | 2 | yes |
+| track (core) | 0.37 | 0.34 | 0.33 | 2 | yes |
+| coupling (core) | 0.02 | 0.03 | 0.03 | 2 | yes |
+| offset, one sample | 1.53 (worst of 30) | | | 1 | no |
+
+A corner's figure is its worst run, its crossings by `at` included. Nine benches take more
+than their budget, which is listed in `signoff/pending`. Larger steps where nothing switches
+and a truncation tolerance of 7 cut their time, but stopped the solver at the start of a
+track and at the enable edge (`doc/design_notes.rst`, section 1.11), so they were taken back.
 
 ## 5. Building and testing
 
@@ -144,6 +236,6 @@ three configurations:
 `signoff/pending` lists what is not met or not built, each with its reason. The Python
 model, the sequencer's own bench and flow, their two planted faults and the datasheet are not
 built yet. The start-up and no-vcore benches stop with a time step too small at two crossed
-corners each, and nine benches take more CPU time than their budget (section 4). The design
+corners each, and nine benches take more time than their budget (section 4). The design
 review is kept in `doc/design_review.rst`, and each failure met on the way, with its cause and
 fix, and the crossed-corner table in `doc/design_notes.rst`.
