@@ -20,13 +20,15 @@ xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
 
 * converter
 * The output holds the low-side current at the hold edge near 10 mA, then ramps
-* it so that the input reaches about 150 mV at the last hold edge. The ramp ends
-* lower on the slow rail, where the cold switch has less resistance. The run
-* starts in the dead time after a high phase, with the current of that phase.
-.param vout_end = {vdd < 3.1 ? -0.62 : (vdd > 3.5 ? -0.12 : -0.32)}
+* it over three periods so that the four reads span the input range and the
+* last reaches about 150 mV. The ramp ends lower at ss_cold, where the cold
+* switch has less resistance; vcore names the corner, since the power stage
+* does not follow vdda. The run starts in the dead time after a high phase,
+* with the current of that phase.
+.param vout_end = {vcore < 1.1 ? -1.95 : (vcore > 1.3 ? -1.08 : -1.4)}
 vhsg    hs_src  0  pulse(3.6 0.3 540n 2n 2n 478n 1u)
 vlsg    ls_src  0  pulse(0 3.3 40n 2n 2n 478n 1u)
-vout    out     0  pwl(0 1.52  3.6u 1.52  9.6u {vout_end})
+vout    out     0  pwl(0 1.52  3.6u 1.52  6.6u {vout_end})
 xpower  ks sw hs_src ls_src out  powerstage
 .param  inductor_start = 0.11
 
@@ -34,7 +36,7 @@ xpower  ks sw hs_src ls_src out  powerstage
 * The hv terminals of the channel for its stress figure, and the measured nodes
 .include ../build/channel.save
 .save v(ks) v(sw) v(outp) v(outn) v(clk) v(vdda) v(vcore) v(xdut.phi1e_b)
-.tran 2n 9.92u uic
+.tran 2n 6.92u uic
 
 * ======================================================================
 * Measurements
@@ -52,7 +54,7 @@ let input = v(ks) - v(sw)
 
 * held output against the input at each hold edge
 let k = 3
-while k <= 9
+while k <= 6
   let t_hold = k*1u + 501n
   let t_read = t_hold + 400n
   let vin = -1

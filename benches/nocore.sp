@@ -40,9 +40,10 @@ vsw     sw_src  0  0
 rks     ks_src  ks  0.2
 rsw     sw_src  sw  0.2
 
-* Only vdda moves, on its ramp, so the step may grow to 50 ns.
+* Only vdda moves, on its ramp. Keep the largest step at 10 ns, because with
+* 50 ns the run stopped with a time step too small at ff, -40 C and 3.0 V.
 .save v(xdut.phi1) i(vdda) i(vcore)
-.tran 50n 50u uic
+.tran 10n 50u uic
 
 * ======================================================================
 * Measurements

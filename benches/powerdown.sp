@@ -16,10 +16,10 @@
 * en low from power-up, then one enable and disable cycle
 *   power-down from power-up     0 to 3.3 us, current from 2 to 3 us
 *   enabled                      3.3 to 6.6 us, run must rise and a sample be held
-*   power-down after the cycle   6.6 us on, current from 15.5 to 16.5 us
+*   power-down after the cycle   6.6 us on, current from 12.5 to 13.5 us
 * After a disable the local rails recharge through their diodes, and the current
 * falls as about 1/t, still 1 uA at ff_hot 4 us later, so the second window
-* opens 9 us after the cycle.
+* opens 6 us after the cycle.
 ven     en_src  0  pwl(0 0  3.3u 0  3.302u {vcore}  6.6u {vcore}  6.602u 0)
 
 * sequencer
@@ -49,7 +49,7 @@ rsw     sw_src  sw  0.2
 * The hv terminals of the channel for its stress figure, and the measured nodes
 .include ../build/channel.save
 .save v(en) v(run) v(bias_ok) v(vcore) v(xdut.vdrv_p) v(xdut.vdrv_n) i(vdda) i(vcore)
-.tran 5n 16.5u uic
+.tran 5n 13.5u uic
 
 * ======================================================================
 * Measurements
@@ -76,7 +76,7 @@ end
 let ok_a = -1
 let ok_b = -1
 meas tran ok_a max v(bias_ok) from=2u to=3u
-meas tran ok_b max v(bias_ok) from=15.5u to=16.5u
+meas tran ok_b max v(bias_ok) from=12.5u to=13.5u
 if ok_a = -1 or ok_b = -1
   let failed = 1
 else
@@ -91,8 +91,8 @@ let low_a = 9
 let low_b = 9
 let sw_high_v = -9
 meas tran low_a     min v(sw) from=2u to=3u
-meas tran low_b     min v(sw) from=15.5u to=16.5u
-meas tran sw_high_v max v(sw) from=0  to=16.5u
+meas tran low_b     min v(sw) from=12.5u to=13.5u
+meas tran sw_high_v max v(sw) from=0  to=13.5u
 if low_a = 9 or low_b = 9 or sw_high_v = -9
   let failed = 1
 else
@@ -109,13 +109,13 @@ end
 
 * vdrv of both T-switches over the whole run
 let vdrv_v = -1
-meas tran vdrv_v max v(xdut.vdrv_p) from=0 to=16.5u
+meas tran vdrv_v max v(xdut.vdrv_p) from=0 to=13.5u
 if vdrv_v = -1
   let failed = 1
 end
 print vdrv_v
 let vdrv_v = -1
-meas tran vdrv_v max v(xdut.vdrv_n) from=0 to=16.5u
+meas tran vdrv_v max v(xdut.vdrv_n) from=0 to=13.5u
 if vdrv_v = -1
   let failed = 1
 end
@@ -133,8 +133,8 @@ let current_ua = -(analog + core)/1u
 print current_ua
 let analog = 1
 let core = 1
-meas tran analog avg i(vdda)  from=15.5u to=16.5u
-meas tran core   avg i(vcore) from=15.5u to=16.5u
+meas tran analog avg i(vdda)  from=12.5u to=13.5u
+meas tran core   avg i(vcore) from=12.5u to=13.5u
 if analog = 1 or core = 1
   let failed = 1
 end

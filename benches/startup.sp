@@ -63,7 +63,9 @@ xenn3   en3     0      0       0     sg13_hv_nmos  w=1u  l=0.45u  ng=1
 .control
 set num_threads=1
 save v(vdd1) v(en1) v(vdd2) i(vib1) i(vib2) i(vib3) v(vcm1) v(vcm2) v(vcm3)
-tran 2n 26u 0 5n
+* Keep the largest step at 2 ns, because with 5 ns the run stopped with a time
+* step too small on the slow ramp at ff, -40 C and 3.0 V.
+tran 2n 26u 0 2n
 
 let failed = 0
 let last = length(time) - 1

@@ -1,6 +1,6 @@
-* enable to ready at four phases of clk, from zero charge and from power-down
+* enable to ready at three phases of clk, from zero charge and from power-down
 * ----------------------------------------------------------------------
-* wake.sp  enable to ready at four phases of clk
+* wake.sp  enable to ready at three phases of clk
 * ----------------------------------------------------------------------
 
 * ======================================================================
@@ -13,26 +13,24 @@
 * ======================================================================
 * Stimulus
 * ======================================================================
-* en at four phases of clk
-* One channel wakes four times, 250 ns apart in phase. The first wake starts
-* from zero charge, the others from power-down, which with the first brackets
-* the charge that a long power-down leaves. The 85 ns phase enables the bias as
-* a track would start. Each window gives ready 5.02 us to rise.
+* en at three phases of clk
+* One channel wakes three times, 250 ns or more apart in phase. The first wake
+* starts from zero charge, the others from power-down, which with the first
+* brackets the charge that a long power-down leaves. The 85 ns phase enables
+* the bias as a track would start. Each window gives ready 5.02 us to rise.
 *   wake   window opens   phase    window closes
 *   1       0.585 us      585 ns    5.605 us
-*   2       6.835 us      835 ns   11.855 us
-*   3      13.085 us       85 ns   18.105 us
-*   4      19.335 us      335 ns   end
+*   2       6.085 us       85 ns   11.105 us
+*   3      12.335 us      335 ns   end
 vwin    win_src  0  pwl(0 0  0.585u 0  0.587u {vcore}  5.605u {vcore}  5.607u 0
-+                          6.835u 0  6.837u {vcore}  11.855u {vcore}  11.857u 0
-+                          13.085u 0  13.087u {vcore}  18.105u {vcore}  18.107u 0
-+                          19.335u 0  19.337u {vcore})
-varm    arm_src  0  pwl(0 {vcore}  19u {vcore}  19.002u 0)
++                          6.085u 0  6.087u {vcore}  11.105u {vcore}  11.107u 0
++                          12.335u 0  12.337u {vcore})
+varm    arm_src  0  pwl(0 {vcore}  12u {vcore}  12.002u 0)
 rwin    win_src  win  100
 rarm    arm_src  arm  100
 
 * en cut at ready
-* In the first three windows en falls as soon as ready has risen, so the channel
+* In the first two windows en falls as soon as ready has risen, so the channel
 * idles in power-down for the rest of the window. ready sets a kit flop that the
 * closed window clears. The last window stays open for the settled output.
 xseen   seen    ready  arm     win    vcore  0  sg13g2_dfrbpq_1
@@ -52,7 +50,7 @@ rsw     sw_src  sw  0.5
 * The hv terminals of the channel for its stress figure, and the measured nodes
 .include ../build/channel.save
 .save v(win) v(en) v(ready) v(bias_ok) v(vcore)
-.tran 5n 25.36u uic
+.tran 5n 18.36u uic
 
 * ======================================================================
 * Measurements
@@ -65,13 +63,13 @@ write wake.raw
 let failed = 0
 let half = vecmax(v(vcore))/2
 let held = v(outp) - v(outn)
-compose starts values 0.3u 6u 12.5u 19u
+compose starts values 0.3u 5.9u 12.2u
 
 * settled held output, the next sample after the last ready edge
 let t_en = -1
 let t_ready = -1
 let settled = -9
-meas tran t_en    when v(en)=$&half    rise=1 td=19u
+meas tran t_en    when v(en)=$&half    rise=1 td=12.2u
 meas tran t_ready when v(ready)=$&half rise=1 td=$&t_en
 if t_en = -1 or t_ready = -1
   echo "Error: the last wake gave no ready edge"
@@ -86,7 +84,7 @@ end
 
 * each wake
 let index = 0
-while index < 4
+while index < 3
   let start = starts[index]
   let t_en = -1
   let t_fall = -1
@@ -99,10 +97,10 @@ while index < 4
   meas tran ready_before find v(ready)   at=$&t_before
   meas tran ok_before    find v(bias_ok) at=$&t_before
   meas tran t_ready when v(ready)=$&half rise=1 td=$&t_en
-  if index < 3
+  if index < 2
     meas tran t_fall when v(win)=$&half fall=1 td=$&t_en
   else
-    let t_fall = 25.36u
+    let t_fall = 18.36u
   end
   if t_en = -1 or t_ready = -1 or t_fall = -1 or ready_before = -1 or ok_before = -1
     let failed = 1

@@ -306,7 +306,10 @@ Power-down current after a cycle
    After en falls the local rails of the shifters, the bias and the phase generator recharge
    through their diodes, and the current decays as about 1/t. At ff_hot it still read
    1.10 uA 4 us after the disable (1.46, 1.15, 0.94 and 0.79 uA in successive 0.5 us
-   windows). The second current window of the power-down bench opens 9 us after the disable.
+   windows). The second current window of the power-down bench opened 9 us after the disable
+   and read 0.67 uA there (run A). To shorten the bench it now opens 6 us after the disable,
+   where it reads 0.84 uA at ff_hot against 0.81 uA after power-up (`signoff sim`,
+   2026-12-20, extracted core).
 
 1.11 Transient solver
 ---------------------
@@ -341,6 +344,40 @@ Largest step
    tt and ss_cold. The steps are back at their earlier values. KLU gives the same figures
    about 10% sooner and is kept in the channel benches.
 
+What the stopped runs have in common
+   Every stop names the bias cell's pnp xq1, but with ngspice's debug output on, the whole
+   solution vector of the stopped no-vcore run (ff, -40 C, 3.0 V) is NaN, so xq1 is only the
+   last device that the solver marks. Floating-point traps armed during the run stop in the
+   PSP model's evaluation seconds before the stop as well as near it, so they do not single
+   out a device. The pnp
+   model with its base-resistance modulation taken out (a scratch copy of the kit's model)
+   still stopped at the same instants, in that run and in a wake run at tt with a reltol of
+   1e-3. The same run went through with any one of four small changes: a gmin of 1e-10, the
+   trapezoidal method, 10 fF in place of 1 fF shunts, or a largest step of 10 ns (scratch
+   runs of 2026-12-20). The stops are sensitive to the path the solver takes, and no change of
+   the circuit was found that removes them.
+
+Looser tolerances for run time
+   Each run below is one bench at one corner with the extracted core and the other cells'
+   schematics (`signoff sim` or a copy of a run folder, 2026-12-20).
+   The runs are bound by the truncation error: 21% of the time points of the channel bench
+   were rejected by it, and 30 iterations per step in place of 10 changed nothing. Looser
+   settings were tried to bring the benches within their CPU budgets:
+
+   - reltol 1e-3: the wake bench stopped at tt 3.07 us into the run, at the start of a track,
+     and the channel bench at ff_hot 4.07 us into the run.
+   - reltol 3e-4: the channel bench at ff_hot ran about a quarter sooner and met its rows; it
+     was not tried further, as it also loosens the convergence of every held node.
+   - abstol 1e-10 or 1e-7 with reltol 1e-3: the wake bench stopped at tt as before, and with
+     1e-7 at 1.26 us.
+   - xtrtol 3 (truncation tolerance of the co-simulated benches): the channel bench at tt ran
+     23% sooner, gain at tt met its rows in 1.6 min, and the power-down bench at ff_hot (its
+     own trtol at 3) in 3.6 min against 5.0, but the wake bench stopped at ss_cold 0.84 us
+     after en, as the bias started.
+
+   None of them holds at every bench and corner, so the settings stay as they were, and the
+   benches were made shorter instead (section 1.13).
+
 1.12 Mismatch
 -------------
 
@@ -353,6 +390,36 @@ bias_ok never rose in some samples
    three quarters of the replica, so the check trips a quarter short of balance, and all 30
    samples measured (offset from -1.22 to 1.09 mV, mean and 3 sigma, `signoff sim` run of
    the same day).
+
+1.13 Run time
+-------------
+
+The benches ran over their CPU budgets (architecture section 6) in run A. The runs are bound
+by the truncation error at the clock edges: in the channel bench a period costs about 2,460
+time points, of which about 600 fall within 12 ns of the hold edge, 450 within 10 ns of the
+start of a track, about 600 at the clock's rising edge and the converter's four switching
+edges, and 400 in the quiet stretches at the largest step. The wake, about
+3.5 us from en to the first valid hold edge, is in every bench that reads a held output.
+Looser solver settings stopped some runs (section 1.11), so the benches were made shorter:
+
+- channel: four reads in place of seven, with the converter's current ramped over three
+  periods so that they span about 10 to 150 mV (a bench of the power stage alone set the
+  ramp at each corner). 3.5 min at ss_cold, against 6.9 min at tt with seven reads.
+- wake: three wakes in place of four (zero charge at 585 ns of the clock period, power-down
+  at 85 ns and at 335 ns). 5.2 min at ss_cold against 9.8 to 10.1 in run A.
+- powerdown: the second current window 6 us after the disable in place of 9 us. 4.4 min at
+  ff_hot against 5.1.
+- ramp: ending after the read 0.9 us after vdda has reached its level, in place of 1.9 us,
+  drops 1,560 of its 14,240 time points (11%), which leaves it over its budget (4.0 min at
+  ss_cold), so the bench kept its length and its third read with ready high.
+
+Each figure is one `signoff sim` run on 2026-12-20 with the extracted core, with two to five
+other runs on the machine. hold (4.8 min), settle (2.5), supply (2.6) and nocore (1.3 with
+its 10 ns step) are within their budgets. gain (2.0 min at tt, against 2), one offset sample
+(1.2 min), ramp and powerdown are not: gain and offset read the first held samples after the
+wake, which no bench can skip, ramp's 20 us ramp is the case of the design review, and
+powerdown's cycle and second window are set by the 1/t recharge. They are listed in
+signoff/pending.
 
 2. Crossed corners
 ==================
@@ -443,5 +510,14 @@ Noise operating point at the crossings
 
 Solver stops in the start-up and no-vcore benches
    The start-up bench stopped with a time step too small at ff_m40_3v0 and tt_85, and the
-   no-vcore bench at ss_m40_3v6 and ff_m40_3v0, each blaming the bias cell's pnp as the runs of
-   section 1.11 did. Their cause is not found, and they are listed in signoff/pending.
+   no-vcore bench at ss_m40_3v6 and ff_m40_3v0, each naming the bias cell's pnp as the runs of
+   section 1.11 did. Run again with the bias cell of section 1.12 (`signoff sim` with `at`,
+   2026-12-20, extracted core), the start-up bench met its rows at tt_85 (0.175 us, vcm
+   0.535 us) and the no-vcore bench at ss_m40_3v6 (0.018 uA, phi1 0.057 V); both still
+   stopped at ff_m40_3v0. There the start-up bench went through with a largest step of 2 ns
+   in place of 5 ns (a gmin of 1e-10 or the trapezoidal method stopped it sooner), and the
+   no-vcore bench with 10 ns in place of 50 ns: 0.181 us, vcm 0.647 us, 0.0145 uA and phi1
+   0.048 V. Both benches keep those steps. What the stops have in common is in section 1.11.
+   Each of the four cases is a row with `at`: startup_typical_hot and
+   startup_vcm_typical_hot on tt, the four rows ending in fast_cold_low_supply on ff_hot, and
+   nocore_current_slow_cold_high_supply and nocore_phi1_slow_cold_high_supply on ss_cold.
