@@ -414,8 +414,9 @@ Looser solver settings stopped some runs (section 1.11), so the benches were mad
   ss_cold), so the bench kept its length and its third read with ready high.
 
 Each figure is one `signoff sim` run on 2026-12-20 with the extracted core, with two to five
-other runs on the machine. hold (4.8 min), settle (2.5), supply (2.6) and nocore (1.3 with
-its 10 ns step) are within their budgets. gain (2.0 min at tt, against 2), one offset sample
+other runs on the machine. hold (4.8 min), settle (2.5), supply (2.6), startup (1.7 with its
+2 ns step) and nocore (1.3 with its 10 ns step) are within their budgets. gain (2.02 min at
+tt, against 2), one offset sample
 (1.2 min), ramp and powerdown are not: gain and offset read the first held samples after the
 wake, which no bench can skip, ramp's 20 us ramp is the case of the design review, and
 powerdown's cycle and second window are set by the 1/t recharge. They are listed in

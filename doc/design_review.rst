@@ -164,8 +164,9 @@ eased. The table lists each failing case with its fix and the row or run that co
      - The first cut's sign-off spent about 300 CPU-minutes on idle cores, against 240 for a
        30 minute run on 8 cores.
      - serious
-     - A CPU budget for every bench, benches shortened before more is added.
-     - CPU table of the README
+     - A CPU budget for every bench, benches shortened before more is added. The channel,
+       wake and power-down benches were shortened; four benches are still over their budget.
+     - CPU table of the README; the four in signoff/pending
    * - R21
      - The noise bench read the sampled term at 43.4 uV, under 2kT/Cs, and replaced it by that
        constant, which dropped the OTA's autozero noise.
@@ -198,9 +199,10 @@ eased. The table lists each failing case with its fix and the row or run that co
        the bias PNP 80 to 90 ns after a rising clk edge.
      - minor
      - The Schmitt trigger of the phase generator's enable filter had no capacitance on its
-       nodes and stopped the solver as it snapped. Its output and stack nodes are loaded,
-       and the solver adds 1 fF from every node to ground.
-     - wake bench with en at several phases, rows wake_time and wake_error
+       nodes and stopped the solver as it snapped. A chain of a long inverter and two
+       inverters takes the slow edge in its place, and the solver adds 1 fF from every node
+       to ground.
+     - wake bench with en at three phases, rows wake_time and wake_error
    * - R26
      - The stress measurement's reversed-order test repeated the first case, and an unknown
        subcircuit was skipped silently.
