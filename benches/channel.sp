@@ -22,7 +22,7 @@ xseq    clk rst_n en bias_ok bias_en run ready clk_gated vcore 0  sequencer_rtl
 * The output holds the low-side current at the hold edge near 10 mA, then ramps
 * it over three periods so that the four reads span the input range and the
 * last reaches about 150 mV. The ramp ends lower at ss_cold, where the cold
-* switch has less resistance; vcore names the corner, since the power stage
+* switch has less resistance. vcore names the corner, because the power stage
 * does not follow vdda. The run starts in the dead time after a high phase,
 * with the current of that phase.
 .param vout_end = {vcore < 1.1 ? -1.95 : (vcore > 1.3 ? -1.08 : -1.4)}

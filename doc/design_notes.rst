@@ -366,7 +366,7 @@ Looser tolerances for run time
 
    - reltol 1e-3: the wake bench stopped at tt 3.07 us into the run, at the start of a track,
      and the channel bench at ff_hot 4.07 us into the run.
-   - reltol 3e-4: the channel bench at ff_hot ran about a quarter sooner and met its rows; it
+   - reltol 3e-4: the channel bench at ff_hot ran about a quarter sooner and met its rows. It
      was not tried further, as it also loosens the convergence of every held node.
    - abstol 1e-10 or 1e-7 with reltol 1e-3: the wake bench stopped at tt as before, and with
      1e-7 at 1.26 us.
@@ -514,7 +514,7 @@ Solver stops in the start-up and no-vcore benches
    no-vcore bench at ss_m40_3v6 and ff_m40_3v0, each naming the bias cell's pnp as the runs of
    section 1.11 did. Run again with the bias cell of section 1.12 (`signoff sim` with `at`,
    2026-12-20, extracted core), the start-up bench met its rows at tt_85 (0.175 us, vcm
-   0.535 us) and the no-vcore bench at ss_m40_3v6 (0.018 uA, phi1 0.057 V); both still
+   0.535 us) and the no-vcore bench at ss_m40_3v6 (0.018 uA, phi1 0.057 V). Both still
    stopped at ff_m40_3v0. There the start-up bench went through with a largest step of 2 ns
    in place of 5 ns (a gmin of 1e-10 or the trapezoidal method stopped it sooner), and the
    no-vcore bench with 10 ns in place of 50 ns: 0.181 us, vcm 0.647 us, 0.0145 uA and phi1
