@@ -69,6 +69,12 @@ while k <= 6
   let k = k + 1
 end
 
+* full scale reached at the last hold edge
+if vin lt 145m or vin gt 155m
+  echo "Error: the input did not reach 150 mV within 5 mV at the last hold edge"
+  let failed = 1
+end
+
 * sampling instant, autozero switches opening against the hold edge
 let t_clk = -1
 let t_open = -1

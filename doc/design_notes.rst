@@ -311,6 +311,12 @@ Power-down current after a cycle
    where it reads 0.84 uA at ff_hot against 0.81 uA after power-up (`signoff sim`,
    2026-12-20, extracted core).
 
+Full scale of the channel bench
+   The channel bench judged the error at each hold edge but never checked that the converter
+   had ramped the input to full scale, so a slower ramp would have passed on a smaller range.
+   It now fails unless the input at the last hold edge is within 5 mV of 150 mV (150.24 mV at
+   ff_hot, `signoff sim`, 2026-12-20, extracted core).
+
 1.11 Transient solver
 ---------------------
 
