@@ -77,7 +77,9 @@ its runs. Every figure comes from run C, `make test` in a fresh clone at commit 
 (2026-12-20), as CI runs it. The benches simulate the core's layout extraction (capacitance
 only) and the schematics of the other cells. The azsw, startup and phasegen benches do not
 contain the core, so their figures are the schematic's alone. No figure comes from the model,
-which is not built.
+which is not built. Run D, `make test` in a fresh clone at commit 44abb20, which adds the
+channel bench's check that its input reaches full scale, gave the same value for every row in
+23.5 minutes of wall time and 168 CPU-minutes.
 
 | row | limit | worst | at | range | source |
 |---|---|---|---|---|---|
