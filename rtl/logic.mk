@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
-# logic.mk  sequencer Icarus model and gate netlist
+# logic.mk  sequencer Icarus model, gate netlist and testbench
 # ----------------------------------------------------------------------
 
 SG13G2_STDCELL ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_RTL  := rtl/sequencer.sv
 
-.PHONY: logic logic-clean
+.PHONY: logic logic-test logic-clean
 
 logic: build/sequencer.vvp build/sequencer.spice
 
@@ -35,6 +35,12 @@ build/sequencer.spice: rtl/synth.ys $(SEQUENCER_RTL) build/stdcell/typ.lib build
 	yosys -q -l build/synth.log -s rtl/synth.ys
 	@if grep -qE '^V|_NC' $@; then echo "$@: open pin or jumper" >&2; rm -f $@; exit 1; fi
 
+# Testbench and reset test, alone
+LOGIC_DIR ?= build/logic
+
+logic-test:
+	$(PYTHON) benches/logic.py --out $(LOGIC_DIR) $(SEQUENCER_RTL)
+
 logic-clean:
 	rm -rf build/sequencer.vvp build/sequencer.spice build/sequencer_signals.spice \
-	    build/sequencer.stat build/synth.log build/stdcell
+	    build/sequencer.stat build/synth.log build/stdcell build/logic

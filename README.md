@@ -98,8 +98,8 @@ channel bench's check that its input reaches full scale, gave the same value for
 | stability | at least 60 deg | 79.579 deg | ss_cold | 79.579 to 91.97 | extracted core, other cells schematic |
 | cm_stability | at least 45 deg | 89.073 deg | ff_hot | 89.073 to 101.37 | extracted core, other cells schematic |
 | startup | at most 2 us | 0.3161 us | ss_cold | 0.12433 to 0.3161 | schematic |
-| logic_bench | at most 0  | not built | | | open, in signoff/pending |
-| logic_reset | at most 0  | not built | | | open, in signoff/pending |
+| logic_bench | at most 0  | 0  | tt | 0 | RTL in Icarus |
+| logic_reset | at most 0  | 0  | tt | 0 | RTL in Icarus |
 | flow_violations | at most 0  | not built | | | open, in signoff/pending |
 | flow_derate | at least 5 % | not built | | | open, in signoff/pending |
 | setup_slack_slow | at least 0 ns | not built | | | open, in signoff/pending |
@@ -154,6 +154,9 @@ channel bench's check that its input reaches full scale, gave the same value for
 | nocore_phi1_slow_cold_high_supply | at most 0.3 V | 0.057647 V | ss_cold vdd=3.6 | 0.057647 | extracted core, other cells schematic |
 | noise_sampled | at most 75 uV rms | 56.69 uV rms | tt | 56.69 | extracted core, other cells schematic |
 | noise_hold | at most 60 uV rms | 39.107 uV rms | tt | 39.107 | extracted core, other cells schematic |
+
+The two logic rows were built after run C. Their figures come from
+`signoff sim signoff/isense.toml logic --corner tt` on 2026-12-20.
 
 The stress rows reach 3.5998 to 3.6000 V wherever vdda is 3.6 V. The worst device is an
 input transistor of the OTA, which sees the whole rail from drain to source or body while the
@@ -231,6 +234,7 @@ scipy, matplotlib and pytest. The commands are:
 | `make` | builds the sequencer's models and the core's layout, runs the channel bench at the typical corner and writes its held-output plot to `build/held_output.png` |
 | `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
 | `make layout-plot` | writes `doc/core_layout.png` from that layout |
+| `make logic-test` | runs the sequencer's testbench and reset test in Icarus and prints `failures` and `unknown_outputs` |
 | `make test` | builds everything, runs the unit tests of the project's measurement code, runs `signoff run` on each configuration and prints `signoff/pending` |
 
 `signoff run` ends with one line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -245,10 +249,44 @@ three configurations:
 
 `.ci/run` installs the Python packages and calls `make test`.
 
+The logic bench of `signoff/isense.toml` runs `make logic-test`, which simulates the
+sequencer's RTL in Icarus through `benches/logic.py`. The testbench
+(`benches/sequencer_tb.sv`) drives clk at 1 MHz and compares bias_en, run, ready and
+clk_gated with a reference model 1 ps after every change of an input or an output. The model
+expects run at the later of the third rising clk edge with en high and the second with
+bias_ok high as well, ready one edge after run, and the first gated clk pulse at the second
+edge with en high. A gated pulse under way when en falls runs to the falling clk edge. One
+under way when rst_n is asserted may be cut or may finish, so that the latch-and-AND gate and
+the kit's clock-gating cell both pass this testbench. Inputs never change on a clock edge. A case fails on any
+mismatch, and `failures` counts the failed cases. The nine states named in the table are
+idle, en high before its first edge, one and two edges after en, run alone, run and ready,
+en synchronised with bias_ok low, bias_ok one edge after it rose, and en rising during reset.
+The testbench runs the cases below.
+
+| group | cases | content |
+|---|---|---|
+| en phase | 44 | en rising and falling at 40 phases 25 ns apart and 10 ps either side of both clk edges, bias_ok 300 ns after en |
+| bias_ok arrival | 48 | bias_ok a period before en, in the same period, and one to six edges after en, at six phases |
+| bias_ok drop | 90 | bias_ok falling before the first edge, in synchronisation, under run and under ready, at six phases, low for 40 ns or about one or three periods |
+| en drop | 56 | en falling in seven states at four phases, low for 150 ns or about two periods |
+| reset | 108 | rst_n asserted in the nine states at four phases, released after 150 ns or two edges later, 10 ps after or before an edge |
+| clock stop | 48 | clk held high or low for 5 us in six states, with nothing, en, bias_ok or rst_n falling and returning meanwhile |
+| random | 400 | 16 steps each (seed 4711), 1 ns to 2.5 us apart, toggling en, bias_ok, rst_n or the clock or raising en and rst_n |
+
+The reset test (`benches/sequencer_reset_tb.sv`) powers up 48 copies of the sequencer with
+unknown flops. They cover en and bias_ok high or low, clk held low, held high or running
+through the reset, rst_n low from 1 ns or after 2.3 us high, and resets of 0.2 and 3.7 us.
+Each copy is then enabled for 6 us and driven by 40 random steps. `unknown_outputs` counts
+the outputs of all copies that were x or z at any time after their rst_n had been low. A
+clock gate without a reset, such as the kit's sg13g2_lgcp_1, leaves clk_gated unknown while
+clk is held high in reset, and this test counts it. Either bench fails if its stimulus
+misses a state that it must reach, and the command fails if Icarus is missing or stops or
+a figure cannot be read.
+
 ## 6. Open items
 
 `signoff/pending` lists what is not met or not built, each with its reason. The Python
-model, the sequencer's own bench and flow, their two planted faults and the datasheet are not
+model, the sequencer's OpenROAD flow, a planted fault of the model and the datasheet are not
 built yet. Four benches take more time than their budget (section 4). The design
 review is kept in `doc/design_review.rst`, and each failure met on the way, with its cause and
 fix, and the crossed-corner table in `doc/design_notes.rst`.
