@@ -19,7 +19,6 @@ module sequencer (
     logic en_meta;
     logic en_sync;
     logic ok_meta;
-    logic gate_open;
 
     // Clears
     assign enable_clear_n = rst_n & en;
@@ -55,6 +54,24 @@ module sequencer (
     // Clock gate
     // The latch is cleared by rst_n only. A falling en closes the gate at the
     // next low phase, so the last pulse is never cut short.
+`ifdef SYNTHESIS
+    // Synthesis takes the kit's clock gate, whose latch has no clear. Its
+    // clock is held low in reset, so the latch passes en_meta, which the
+    // reset clears, and holds the gate shut exactly as the clear would.
+    // The Icarus model is built from this file alone and keeps the clearable
+    // latch. A unit test holds the two to the same outputs.
+    logic gate_clk;
+
+    assign gate_clk = clk & rst_n;
+
+    sg13g2_lgcp_1 clock_gate (
+        .CLK  (gate_clk),
+        .GATE (en_meta),
+        .GCLK (clk_gated)
+    );
+`else
+    logic gate_open;
+
     always_latch
         if (!rst_n)
             gate_open = 1'b0;
@@ -62,5 +79,6 @@ module sequencer (
             gate_open = en_meta;
 
     assign clk_gated = clk & gate_open;
+`endif
 
 endmodule

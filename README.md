@@ -231,6 +231,7 @@ scipy, matplotlib and pytest. The commands are:
 | `make` | builds the sequencer's models and the core's layout, runs the channel bench at the typical corner and writes its held-output plot to `build/held_output.png` |
 | `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
 | `make layout-plot` | writes `doc/core_layout.png` from that layout |
+| `flow/run.sh [FOLDER]` | takes the sequencer through the kit's OpenROAD flow (ORFS) to detailed routing and its final timing report, in `build/flow` unless a folder is given. The bench `flow` of `signoff/isense.toml` runs it and prints the figures of its reports |
 | `make test` | builds everything, runs the unit tests of the project's measurement code, runs `signoff run` on each configuration and prints `signoff/pending` |
 
 `signoff run` ends with one line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -248,7 +249,7 @@ three configurations:
 ## 6. Open items
 
 `signoff/pending` lists what is not met or not built, each with its reason. The Python
-model, the sequencer's own bench and flow, their two planted faults and the datasheet are not
-built yet. Four benches take more time than their budget (section 4). The design
+model, the sequencer's own bench, their two planted faults and the datasheet are not built
+yet. Four benches take more time than their budget (section 4). The design
 review is kept in `doc/design_review.rst`, and each failure met on the way, with its cause and
 fix, and the crossed-corner table in `doc/design_notes.rst`.
