@@ -71,5 +71,32 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# ======================================================================
+# Model records, too long for CI
+# ======================================================================
+# Each fit is one run of the model bench at a corner. A failed fit is kept
+# as a record and marked failed in the documents.
+
+.PHONY: model-records model-linearity model-spectrum model-calibration
+
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_FITS    := $(MODEL_CORNERS:%=build/model/%.json)
+MODEL_INPUTS  := build/gds/core.gds build/sequencer.vvp $(wildcard model/*.py model/decks/*) \
+                 $(wildcard cells/*.spice) $(CONFIG)
+
+model-records: model-linearity model-spectrum model-calibration
+
+build/model/%.json: $(MODEL_INPUTS)
+	$(PYTHON) -m model.records fit $* $@
+
+model-linearity: $(MODEL_FITS)
+	$(PYTHON) -m model.records linearity doc/model_linearity.rst doc/model_linearity.png $(MODEL_FITS)
+
+model-spectrum: $(MODEL_FITS)
+	$(PYTHON) -m model.records spectrum doc/model_spectrum.rst doc/model_spectrum.png $(MODEL_FITS)
+
+model-calibration: $(MODEL_FITS)
+	$(PYTHON) -m model.records calibration doc/model_calibration.rst $(MODEL_FITS)
+
 clean: logic-clean
 	rm -rf build

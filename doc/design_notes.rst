@@ -428,6 +428,28 @@ wake, which no bench can skip, ramp's 20 us ramp is the case of the design revie
 powerdown's cycle and second window are set by the 1/t recharge. They are listed in
 signoff/pending.
 
+1.14 Model bench
+----------------
+
+Checks on vectors that were not saved
+   The first OTA deck of the model bench saved only the nodes of its AC and transient
+   figures, so its operating-point checks named vectors that did not exist. ngspice only
+   warned, and each check passed without testing anything. Every deck now saves what its
+   checks read, and the bench fails a deck whose log reports a missing vector.
+
+Noise source without an AC value
+   The model's noise deck first named an input source with no AC value. ngspice skipped both
+   noise analyses with a warning and left nothing to integrate. The input source carries
+   ``ac 0`` and the deck sets its magnitude before each analysis.
+
+Top plates that differ
+   In the extracted core xp has 99.5 fF to vss and xn 78.1 fF. The input is single-ended (ks
+   at 0 V, sw at minus the input), so each hold edge also steps the top plates' common mode,
+   and the uneven parasitic turns part of that step into a differential output, 1.8 mV at
+   full scale at ss_cold (model bench, 2026-12-20). A half circuit would miss it, so the model
+   solves the charge of each top plate on its own, with the OTA's gain and the CMFB's common
+   mode.
+
 2. Crossed corners
 ==================
 
