@@ -81,8 +81,8 @@ pending:
 
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_FITS    := $(MODEL_CORNERS:%=build/model/%.json)
-MODEL_INPUTS  := build/gds/core.gds build/sequencer.vvp $(wildcard model/*.py model/decks/*) \
-                 $(wildcard cells/*.spice) $(CONFIG)
+MODEL_INPUTS  := build/gds/core.gds build/sequencer.vvp model/bench.py model/channel.py \
+                 model/measure.py $(wildcard model/decks/*) $(wildcard cells/*.spice) $(CONFIG)
 
 model-records: model-linearity model-spectrum model-calibration
 

@@ -8,6 +8,7 @@ import json
 import resource
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -98,13 +99,25 @@ def ramp_spectrum(parameters):
     noise = np.random.default_rng(SEED).normal(0.0, sigma, RAMP_SAMPLES)
     held = np.array([channel.held_output(parameters, 0.0, -level, READ_DELAY, dsw=-drift)
                      for level in levels]) + noise
-    residual = held - np.polyval(np.polyfit(levels, held, 1), levels)
-    window = np.hanning(RAMP_SAMPLES)
+    residual, spectrum = line_spectrum(levels, held)
+    frequency = np.fft.rfftfreq(RAMP_SAMPLES, PERIOD)[1:]
+    _, noise_alone = line_spectrum(levels, noise)
+    return dict(frequency=frequency, spectrum=spectrum, rms=residual.std(), sigma=sigma,
+                largest=largest_line(spectrum), noise_alone=largest_line(noise_alone))
+
+
+def line_spectrum(levels, samples):
+    """Samples less their fitted line, and the amplitude of each line of their
+    Hann-windowed spectrum without its DC line."""
+    residual = samples - np.polyval(np.polyfit(levels, samples, 1), levels)
+    window = np.hanning(len(samples))
     spectrum = np.abs(np.fft.rfft(residual * window)) / window.sum() * 2
-    frequency = np.fft.rfftfreq(RAMP_SAMPLES, PERIOD)
-    floor = np.median(spectrum[1:])
-    return dict(frequency=frequency[1:], spectrum=spectrum[1:], rms=residual.std(), sigma=sigma,
-                largest=20 * np.log10(spectrum[1:].max() / floor))
+    return residual, spectrum[1:]
+
+
+def largest_line(spectrum):
+    """Largest line over the median line, in dB."""
+    return 20 * np.log10(spectrum.max() / np.median(spectrum))
 
 
 def linearity_gain(parameters):
@@ -129,7 +142,11 @@ def calibration(parameters):
 
 SOURCE = ('Every figure comes from the Python model, with the parameters that the model bench '
           'fitted at each corner from block runs on the extracted core (capacitance only) and the '
-          'other cells\' schematics. The runs are listed below.')
+          'other cells\' schematics. The runs are listed in section 2.')
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=95, break_on_hyphens=False) + '\n'
 
 
 def title(text):
@@ -155,9 +172,9 @@ def runs_section(number, records):
              f'{record["figures"]["error_mv"]:.4f}' if record['status'] == 'ok' else record['reason']]
             for record in records]
     return (section(number, 'Runs') + '\n'
-            'Each corner was fitted by one run of the model bench, listed in the next table with '
+            + paragraph('Each corner was fitted by one run of the model bench, listed in the next table with '
             'its commit, date, CPU time and the model\'s worst difference from the transistor channel '
-            'over its input sweep (output-referred), or the reason the run failed.\n\n'
+            'over its input sweep (output-referred), or the reason the run failed.') + '\n'
             + table(['Corner', 'Status', 'Commit', 'Date', 'CPU time (min)', 'Agreement (mV) or failure'], rows))
 
 
@@ -196,12 +213,12 @@ def document_linearity(records, path, figure):
     fig.tight_layout()
     fig.savefig(figure, dpi=100)
 
-    text = (title('Model record: linearity') + '\n' + SOURCE + '\n\n'
+    text = (title('Model record: linearity') + '\n' + paragraph(SOURCE) + '\n'
             + section(1, 'Linearity') + '\n'
-            f'The model was read at {POINTS:,} inputs from 0 to {FULL_SCALE * 1e3:.0f} mV, 400 ns after the '
+            + paragraph(f'The model was read at {POINTS:,} inputs from 0 to {FULL_SCALE * 1e3:.0f} mV, 400 ns after the '
             'hold edge, with ks at 0 V and sw at minus the input, as in the gain bench. The next table '
             'gives the straight line fitted to the held output and the largest deviation from it, '
-            'output-referred.\n\n'
+            'output-referred.') + '\n'
             + table(['Corner', 'Gain (V/V)', 'Offset (mV)', 'Largest deviation (uV)', 'At input (mV)'], rows)
             + f'\n.. image:: {Path(figure).name}\n\n'
             + runs_section(2, records))
@@ -210,7 +227,7 @@ def document_linearity(records, path, figure):
 
 def document_spectrum(records, path, figure):
     plt = plot_setup()
-    rows, failed = [], []
+    rows, failed, alone = [], [], []
     fig, axes = plt.subplots(figsize=(7, 3.5))
     for record in records:
         if record['status'] != 'ok':
@@ -218,6 +235,7 @@ def document_spectrum(records, path, figure):
             failed.append(record['corner'])
             continue
         result = ramp_spectrum(parameters_of(record))
+        alone.append(result['noise_alone'])
         rows.append([record['corner'], f'{result["rms"] * 1e6:.1f}', f'{result["sigma"] * 1e6:.1f}',
                      f'{result["largest"]:.1f}'])
         axes.semilogx(result['frequency'] / 1e3, 20 * np.log10(result['spectrum']), label=record['corner'],
@@ -230,15 +248,16 @@ def document_spectrum(records, path, figure):
     fig.tight_layout()
     fig.savefig(figure, dpi=100)
 
-    text = (title('Model record: spectrum of a slow ramp') + '\n' + SOURCE + '\n\n'
+    text = (title('Model record: spectrum of a slow ramp') + '\n' + paragraph(SOURCE) + '\n'
             + section(1, 'Spectrum') + '\n'
-            f'The input ramps from 0 to {FULL_SCALE * 1e3:.0f} mV over {RAMP_SAMPLES} clock periods, '
+            + paragraph(f'The input ramps from 0 to {FULL_SCALE * 1e3:.0f} mV over {RAMP_SAMPLES} clock periods, '
             'and sw moves on by its slope over the 400 ns from the hold edge to the read. Each held '
             'sample carries a Gaussian draw (seed 1) of the model\'s input noise, the .noise terms '
             'of the sampled charge and of the hold, times the gain. The straight line fitted to the '
             'held samples is taken out, and the rest is analysed with a Hann window. The next table '
             'gives the rms of that rest, the rms that the noise terms predict, and the largest '
-            'line of the spectrum above its median, all at the output.\n\n'
+            'line of the spectrum above its median, all at the output. The same draw alone, less its '
+            f'line, puts its largest line {max(alone, default=float("nan")):.1f} dB over the median.') + '\n'
             + table(['Corner', 'Rms less the line (uV)', 'Noise terms (uV rms)', 'Largest line over median (dB)'], rows)
             + f'\n.. image:: {Path(figure).name}\n\n'
             + runs_section(2, records))
@@ -256,13 +275,13 @@ def document_calibration(records, path):
         rows.append([record['corner'], f'{result["gain"]:.5f}', f'{result["offset"] * 1e3:.4f}',
                      f'{result["offset"] / result["gain"] * 1e3:.5f}', f'{result["residual"] * 1e6:.3f}'])
     low, high = CALIBRATION_POINTS
-    text = (title('Model record: two-point calibration') + '\n' + SOURCE + '\n\n'
+    text = (title('Model record: two-point calibration') + '\n' + paragraph(SOURCE) + '\n'
             + section(1, 'Calibration') + '\n'
-            f'Gain and offset are taken from the model\'s held output at {low * 1e3:.0f} mV and '
+            + paragraph(f'Gain and offset are taken from the model\'s held output at {low * 1e3:.0f} mV and '
             f'{high * 1e3:.0f} mV, 400 ns after the hold edge. The offset is given at the output and '
             f'referred to the input. The residual is the largest error of the calibrated reading, '
             f'(held output - offset)/gain against the input, over {POINTS:,} inputs from 0 to '
-            f'{FULL_SCALE * 1e3:.0f} mV. The next table lists them.\n\n'
+            f'{FULL_SCALE * 1e3:.0f} mV. The next table lists them.') + '\n'
             + table(['Corner', 'Gain (V/V)', 'Offset (mV, output)', 'Offset (mV, input)', 'Residual (uV, input)'], rows)
             + '\n' + runs_section(2, records))
     write(path, text, failed)

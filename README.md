@@ -76,8 +76,10 @@ figure over the corners that the row runs at, where it was reached, and the rang
 its runs. Every figure comes from run C, `make test` in a fresh clone at commit 636fc37
 (2026-12-20), as CI runs it. The benches simulate the core's layout extraction (capacitance
 only) and the schematics of the other cells. The azsw, startup and phasegen benches do not
-contain the core, so their figures are the schematic's alone. No figure comes from the model,
-which is not built. Run D, `make test` in a fresh clone at commit 44abb20, which adds the
+contain the core, so their figures are the schematic's alone. The model_agreement row comes
+from the model bench instead, one `signoff sim` run at each corner at commit 178c840
+(2026-12-20), which fits the Python model from block runs and compares it with the whole
+channel on the extracted core. Run D, `make test` in a fresh clone at commit 44abb20, which adds the
 channel bench's check that its input reaches full scale, gave the same value for every row in
 23.5 minutes of wall time and 168 CPU-minutes.
 
@@ -94,7 +96,7 @@ channel bench's check that its input reaches full scale, gave the same value for
 | wake_error | at most 1 % | 0.0048243 % | ss_cold | 6.652e-05 to 0.0048243 | extracted core, other cells schematic |
 | active_current | at most 500 uA | 209.64 uA | tt | 209.64 | extracted core, other cells schematic |
 | powerdown_current | at most 1 uA | 0.84164 uA | ff_hot | 0.81419 to 0.84164 | extracted core, other cells schematic |
-| model_agreement | at most 3 mV | not built | | | open, in signoff/pending |
+| model_agreement | at most 3 mV | 0.0443 mV | ss_cold | 0.0288 to 0.0443 | model against extracted core, other cells schematic |
 | stability | at least 60 deg | 79.579 deg | ss_cold | 79.579 to 91.97 | extracted core, other cells schematic |
 | cm_stability | at least 45 deg | 89.073 deg | ff_hot | 89.073 to 101.37 | extracted core, other cells schematic |
 | startup | at most 2 us | 0.3161 us | ss_cold | 0.12433 to 0.3161 | schematic |
@@ -196,6 +198,7 @@ configurations, their faults and the unit tests.
 | bench | tt | ss_cold | ff_hot | signoff sim | budget | within |
 |---|---|---|---|---|---|---|
 | channel | 4.70 | 4.85 | 4.58 | 3.5 (ss_cold) | 6 | yes |
+| model | | | | 5.5 (ss_cold) | 8 | yes |
 | hold | 5.37 | 5.37 | 5.09 | 4.8 (ss_cold) | 6 | yes |
 | dip | 5.12 | 5.27 | 5.13 | | 6 | yes |
 | wake | 7.31 | 7.53 | 6.75 | 5.2 (ss_cold) | 6 | yes |
@@ -220,6 +223,11 @@ its run C figures are. The channel, wake and power-down benches were shortened
 they are listed in `signoff/pending`. Looser solver tolerances cut the time but stopped some
 runs (section 1.11), so they were not kept.
 
+The model bench was not in run C. Its `signoff sim` figure is a run at ss_cold of the code of
+commit 178c840 while up to ten other simulations shared the machine. The fits for the model's
+records, from the same commit with fewer runs beside them, took 3.9, 4.0 and 3.8 CPU-minutes at
+tt, ss_cold and ff_hot.
+
 ## 5. Building and testing
 
 The project needs `signoff`, the sign-off tool of this machine, with ngspice, Icarus
@@ -232,6 +240,7 @@ scipy, matplotlib and pytest. The commands are:
 | `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
 | `make layout-plot` | writes `doc/core_layout.png` from that layout |
 | `make test` | builds everything, runs the unit tests of the project's measurement code, runs `signoff run` on each configuration and prints `signoff/pending` |
+| `make model-records` | fits the model at each corner with the model bench and writes its linearity, ramp spectrum and two-point calibration into `doc/`; `model-linearity`, `model-spectrum` and `model-calibration` write one each |
 
 `signoff run` ends with one line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, which CI prints. There are
@@ -247,8 +256,7 @@ three configurations:
 
 ## 6. Open items
 
-`signoff/pending` lists what is not met or not built, each with its reason. The Python
-model, the sequencer's own bench and flow, their two planted faults and the datasheet are not
-built yet. Four benches take more time than their budget (section 4). The design
+`signoff/pending` lists what is not met or not built, each with its reason. The sequencer's
+own bench and flow, its planted fault and the datasheet are not built yet. Four benches take more time than their budget (section 4). The design
 review is kept in `doc/design_review.rst`, and each failure met on the way, with its cause and
 fix, and the crossed-corner table in `doc/design_notes.rst`.
