@@ -72,6 +72,19 @@ pending:
 	@cat signoff/pending
 
 # ======================================================================
+# Datasheet tables and plots
+# ======================================================================
+# RUN is the build/signoff folder of a `make test` run, and RUN_NAME the
+# name that the datasheet gives that run.
+
+.PHONY: datasheet
+
+datasheet:
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || { echo "datasheet: set RUN and RUN_NAME" >&2; exit 1; }
+	$(PYTHON) doc/results.py $(RUN) "$(RUN_NAME)" doc/datasheet.rst
+	$(PYTHON) doc/plots.py $(RUN)/isense/spec "$(RUN_NAME)" doc
+
+# ======================================================================
 # Model records, too long for CI
 # ======================================================================
 # Each fit is one run of the model bench at a corner. A failed fit is kept

@@ -125,6 +125,8 @@ if abs(i(ldcop)) + abs(i(ldcon)) > 2u
   let failed = 1
 end
 noise v(sample) vks dec 20 10k 10g
+setplot noise1
+write noise_track.raw onoise_spectrum
 
 * hold: the OTA and the hold-node switches at the output
 alterparam track = 0
@@ -139,6 +141,8 @@ if abs(i(ldcop)) + abs(i(ldcon)) > 2u
   let failed = 1
 end
 noise v(outp, outn) vks dec 20 10k 10g
+setplot noise3
+write noise_hold.raw onoise_spectrum
 
 * the hold term is referred to the input over the gain of 6
 let sampled_uv = noise2.onoise_total/1u

@@ -40,6 +40,7 @@ rsw     sw_src  sw  0.5
 .control
 set num_threads=1
 run
+write settle.raw v(ks) v(sw) v(outp) v(outn)
 
 let failed = 0
 let held = v(outp) - v(outn)

@@ -450,6 +450,23 @@ Top plates that differ
    solves the charge of each top plate on its own, with the OTA's gain and the CMFB's common
    mode.
 
+1.15 Sequencer
+--------------
+
+Clock gate without a clear
+   The kit's clock-gating cell (sg13g2_lgcp_1) has no clear. Put in place of the latch and
+   AND as it is, it left clk_gated unknown in the reset test while clk was held high through
+   the reset (16 unknown outputs). The cell is clocked by clk and rst_n, so in reset its latch
+   passes the cleared en_meta and the gate stays shut. A unit test holds the synthesised gate
+   and the Icarus model's latch to the same outputs over 4,000 random cycles.
+
+Core too small for the power grid
+   A core of 40 um a side failed in the flow's power grid, because the stock straps on the top
+   metals need a wider core. The core is about 60 um a side.
+
+Decap cells
+   The kit's decap cells broke rule M1.b after placement, so the fill is filler cells alone.
+
 2. Crossed corners
 ==================
 
