@@ -24,7 +24,7 @@ The main figures at the three corners are listed below. Section 5 holds every ro
 ======================================  ==============  ==============================
 quantity                                value           condition
 ======================================  ==============  ==============================
-gain                                    6.01 to 6.02    0 to 150 mV input
+gain                                    6.011 to 6.015  0 to 150 mV input
 input range                             0 to 150 mV     ks - sw
 switch-node swing while holding         -0.8 to 3.6 V   ks, sw pins
 sample rate                             1 MS/s          converter clock
@@ -32,11 +32,11 @@ settling to 0.5 % of full scale         191 ns          worst corner, from the h
 input-referred noise                    69 uV rms       tt, estimated from .noise
 enable to ready                         3.9 us          worst corner
 active current                          210 uA          tt, 1 MS/s
-power-down current                      0.84 uA         ff_hot, 3.6 V, 1.32 V
+power-down current                      0.86 uA         ff_hot, 3.6 V, 1.32 V
 core area                               44,346 um2      213.2 um by 208.0 um
 ======================================  ==============  ==============================
 
-The figures of this section and of sections 5 to 8 come from run E (section 5).
+Every figure of this datasheet comes from run E (section 5), unless another run is named.
 
 2. Block diagram
 ================
@@ -113,7 +113,7 @@ vcore                       1.08 to 1.32 V                   may be absent with 
 temperature                 -40 to 85 C
 clk                         1 MHz, 50 % duty, 2 ns edges
 ks - sw                     0 to 150 mV                      while the low side conducts
-sw                          -0.8 to 3.6 V                    -0.6 V in the dead time at most
+sw                          -0.8 to 3.6 V                    -0.6 V in a dead time, -0.8 V in a dip
 output load                 1 pF from each output to vss
 converter gate timing       drivers 20 ns after clk,         low side on 40 to 520 ns after
                             20 ns dead time                  the rising edge of clk
@@ -127,21 +127,119 @@ corner column holds the worst figure at that corner, with the rows' crossings of
 temperature (``at``) counted at the corner that they start from. The margin is the smallest
 distance of any figure to its limit, in the unit of the limit. A blank cell is a corner at
 which the row does not run. The offset and dip rows are stretch rows, which gate nothing.
-Run E is ``make test`` in a fresh clone with an empty HOME, as CI runs it. The tables between
-the marked lines are written by ``doc/results.py`` from that run.
+Run E is ``make test`` in a fresh clone with an empty HOME at commit edeb935 (2026-12-20), as
+CI runs it, and all three configurations ended in SIGNOFF PASS. The tables of this section and
+the plots are written from that run by ``doc/results.py`` and ``doc/plots.py``.
 
 .. results isense begin
+
+====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
+row                                   limit                tt          ss_cold     ff_hot      margin    source                                               run
+====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
+function_tt                           <= 6.75 mV           0.45632                             6.2937    extracted core, other cells schematic                run E
+function                              <= 6.75 mV           0.45632     0.44319     0.47539     6.2746    extracted core, other cells schematic                run E
+device_stress                         <= 3.6 V             3.5991      3.599       3.5998      0.0002    extracted core, other cells schematic                run E
+hold_disturbance                      <= 3 mV              1.4221e-07  6.9535e-07  2.7257e-07  3         extracted core, other cells schematic                run E
+gain                                  >= 5.88 <= 6.12 V/V  6.0126      6.0107      6.0147      0.1053    extracted core, other cells schematic                run E
+settling                              <= 400 ns            163.06      190.75      137.64      209.25    extracted core, other cells schematic                run E
+noise                                 <= 150 uV rms        68.87                               81.13     extracted core, other cells schematic                run E
+wake_time                             <= 5 us              3.9154      3.9157      3.9153      1.0843    extracted core, other cells schematic                run E
+wake_error                            <= 1 %               0.00087585  0.0048243   0.0012191   0.99518   extracted core, other cells schematic                run E
+active_current                        <= 500 uA            209.66                              290.34    extracted core, other cells schematic                run E
+powerdown_current                     <= 1 uA                                      0.86497     0.13503   extracted core, other cells schematic                run E
+model_agreement                       <= 3 mV              0.028797    0.044321    0.042034    2.9557    model against extracted core, other cells schematic  run E
+stability                             >= 60 deg            82.577      79.579      83.446      19.579    extracted core, other cells schematic                run E
+cm_stability                          >= 45 deg            89.13       89.161      89.073      44.073    extracted core, other cells schematic                run E
+startup                               <= 2 us              0.17599     0.3161      0.13062     1.6839    schematic                                            run E
+logic_bench                           <= 0                 0                                   0         RTL, Icarus                                          run E
+logic_reset                           <= 0                 0                                   0         RTL, Icarus                                          run E
+flow_violations                       <= 0                 0                                   0         routed sequencer, OpenROAD                           run E
+flow_derate                           >= 5 %               5                                   0         routed sequencer, OpenROAD                           run E
+setup_slack_slow                      >= 0 ns              49.315                              49.315    routed sequencer, OpenROAD                           run E
+hold_slack_slow                       >= 0 ns              0.323                               0.323     routed sequencer, OpenROAD                           run E
+setup_slack_fast                      >= 0 ns              49.729                              49.729    routed sequencer, OpenROAD                           run E
+hold_slack_fast                       >= 0 ns              0.1069                              0.1069    routed sequencer, OpenROAD                           run E
+offset                                >= -8 <= 8 mV        -1.2171                             6.7829    extracted core, other cells schematic                run E
+dip_disturbance                       <= 1 mV              1.2131e-07  3.2126e-07  1.0953e-07  1         extracted core, other cells schematic                run E
+sampling_instant                      <= 10 ns             2.715       3.56        2.927       6.44      extracted core, other cells schematic                run E
+function_cold_high_supply             <= 6.75 mV                       0.50366                 6.2463    extracted core, other cells schematic                run E
+stress_cold_high_supply               <= 3.6 V                         3.6                     0         extracted core, other cells schematic                run E
+ramp_ready_valid                      <= 0                             0                       0         extracted core, other cells schematic                run E
+ramp_ready_reads                      >= 1                             3                       2         extracted core, other cells schematic                run E
+nocore_current                        <= 1 uA                                      0.02256     0.97744   extracted core, other cells schematic                run E
+nocore_phi1                           <= 0.3 V                                     0.030309    0.26969   extracted core, other cells schematic                run E
+blanking_delay                        >= 50 <= 120 ns      79.973      92.426      68.134      18.134    schematic                                            run E
+hold_edge_delay                       <= 10 ns             1.195       1.384       1.055       8.616     schematic                                            run E
+series_lag                            >= 1 <= 3 ns         1.873       2.144       1.649       0.649     schematic                                            run E
+break_before_make                     >= 1 ns              3.046       3.585       2.592       1.592     schematic                                            run E
+break_before_make_track               >= 1 ns              3.352       3.939       2.816       1.816     schematic                                            run E
+hold_node_reset                       <= 16 ns             6.603       7.658       5.737       8.342     schematic                                            run E
+hold_node_release                     >= 1 ns              2.29        2.646       1.977       0.977     schematic                                            run E
+track_after_reset                     >= 1 ns              5.676       6.611       4.808       3.808     schematic                                            run E
+precharge_phases                      >= 1                 1           1           1           0         schematic                                            run E
+idle_phases                           >= 1                 1           1           1           0         schematic                                            run E
+powerdown_phases                      >= 1                 1           1           1           0         schematic                                            run E
+hold_stress                           <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run E
+dip_stress                            <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run E
+powerdown_stress                      <= 3.6 V             3.5953      3.5953      3.5998      0.0002    extracted core, other cells schematic                run E
+wake_stress                           <= 3.6 V             3.3         3           3.5998      0.0002    extracted core, other cells schematic                run E
+powerdown_vdrv                        <= 3.4 V             2.7489      2.322       3.1698      0.23024   extracted core, other cells schematic                run E
+hold_sw_low                           >= -0.62 <= -0.58 V  -0.60364    -0.60742    -0.59926    0.01258   extracted core, other cells schematic                run E
+hold_sw_high                          >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006213  extracted core, other cells schematic                run E
+dip_sw_low                            >= -0.82 <= -0.78 V  -0.80057    -0.80534    -0.79445    0.014448  extracted core, other cells schematic                run E
+dip_sw_high                           >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006163  extracted core, other cells schematic                run E
+powerdown_sw_low                      >= -0.82 <= -0.78 V  -0.79994    -0.79995    -0.7999     0.019901  extracted core, other cells schematic                run E
+powerdown_sw_high                     >= 3.58 <= 3.6 V     3.595       3.595       3.595       0.005     extracted core, other cells schematic                run E
+azsw_ron                              <= 10 kohm           2.2374      4.1464      1.5901      5.8536    schematic                                            run E
+refresh_ron                           <= 50 kohm           14.376      25.372      10.596      24.628    schematic                                            run E
+well_rail                             >= 2 V               2.1859      2.2754      2.0974      0.097392  schematic                                            run E
+vcm_buffer_stability                  >= 60 deg            75.417      77.807      72.998      12.998    extracted core, other cells schematic                run E
+startup_vcm                           <= 2 us              0.59024     0.9935      0.3652      1.0065    schematic                                            run E
+noise_typical_temperatures            <= 150 uV rms        75.76                               74.24     extracted core, other cells schematic                run E
+noise_slow_crossings                  <= 150 uV rms                    73.295                  76.705    extracted core, other cells schematic                run E
+startup_fast_cold_low_supply          <= 2 us                                      0.18115     1.8188    schematic                                            run E
+startup_vcm_fast_cold_low_supply      <= 2 us                                      0.64724     1.3528    schematic                                            run E
+nocore_current_fast_cold_low_supply   <= 1 uA                                      0.014502    0.9855    extracted core, other cells schematic                run E
+nocore_phi1_fast_cold_low_supply      <= 0.3 V                                     0.04751     0.25249   extracted core, other cells schematic                run E
+startup_typical_hot                   <= 2 us              0.17494                             1.8251    schematic                                            run E
+startup_vcm_typical_hot               <= 2 us              0.53753                             1.4625    schematic                                            run E
+nocore_current_slow_cold_high_supply  <= 1 uA                          0.017636                0.98236   extracted core, other cells schematic                run E
+nocore_phi1_slow_cold_high_supply     <= 0.3 V                         0.057647                0.24235   extracted core, other cells schematic                run E
+noise_sampled                         <= 75 uV rms         56.69                               18.31     extracted core, other cells schematic                run E
+noise_hold                            <= 60 uV rms         39.107                              20.893    extracted core, other cells schematic                run E
+====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
+
 .. results isense end
 
 The core's own rows are judged on its extraction alone. They are listed in the next table.
 
 .. results core begin
+
+===================  =========  ==========  ==========  ==========  =======  ==============  =====
+row                  limit      tt          ss_cold     ff_hot      margin   source          run
+===================  =========  ==========  ==========  ==========  =======  ==============  =====
+coupling_sw_xp       <= 1 fF    3.5816e-06  1.3813e-06  4.3581e-06  1        extracted core  run E
+coupling_sw_xn       <= 1 fF    0.00058277  0.00022529  0.012131    0.98787  extracted core  run E
+track_time_constant  <= 2 ns    0.71321     0.75121     0.65544     1.2488   extracted core  run E
+track_error          <= 100 uV  2.9676      1.957       4.1179      95.882   extracted core  run E
+vdrv_enabled_max     <= 3.4 V   2.7073      2.2744      3.1382      0.26183  extracted core  run E
+vdrv_enabled_min     >= 2 V     2.4991      2.1404      2.8192      0.14035  extracted core  run E
+vdrv_powerdown       <= 3.4 V   1.2733      1.2286      1.3546      2.0454   extracted core  run E
+===================  =========  ==========  ==========  ==========  =======  ==============  =====
+
 .. results core end
 
 The noise row was also run with slow devices at -40 C against fast resistors and capacitors,
 which no locked corner reaches. The next table holds that run.
 
 .. results crossed begin
+
+========================  =============  ===========  ======  =====================================  =====
+row                       limit          ss_cold_bcs  margin  source                                 run
+========================  =============  ===========  ======  =====================================  =====
+noise_slow_fast_passives  <= 150 uV rms  62.178       87.822  extracted core, other cells schematic  run E
+========================  =============  ===========  ======  =====================================  =====
+
 .. results crossed end
 
 The settling of a full-scale step is plotted below at each corner.
@@ -215,9 +313,9 @@ run                         third rising clk edge                    2 to 3 us
 ready                       next rising clk edge                     3.9 us at most
 ==========================  =======================================  ===================
 
-At the first wake from zero charge, bias_ok rises, falls for about 0.3 us while vcm dips below
-the level of its check, and rises again. It settles 1.7 us after en at the latest in run E,
-before the third clock edge, so run waits for it. The wake sequence from power-down is
+At the first wake from zero charge, bias_ok rises, falls for 0.2 to 0.3 us while vcm dips below
+the level of its check, and rises again. It stays high from 0.9 to 1.1 us after en in run E,
+before the third clock edge, so run is not affected. The wake sequence from power-down is
 plotted below.
 
 .. image:: wake.png
@@ -255,7 +353,10 @@ and the Icarus model a latch with a clear and an AND. A unit test runs both unde
 The testbench (``benches/sequencer_tb.sv``) compares bias_en, run, ready and clk_gated with a
 reference model 1 ps after every change of an input or an output. A reset that comes during
 a gated pulse may cut it or let it finish. Inputs never change on a clock edge, and the
-nearest change is 10 ps away from it. The cases are listed below.
+nearest change is 10 ps away from it. The nine states of the reset group are idle, en high
+before its first edge, one and two edges after en, run alone, run and ready, en synchronised
+with bias_ok low, bias_ok one edge after it rose, and en rising during reset. The cases are
+listed below.
 
 ===============  =====  ===================================================================
 group            cases  content
@@ -313,6 +414,28 @@ The fitted values at each corner of run E are given in the next table. Capacitan
 means of the two sides, and the last line is the row model_agreement.
 
 .. results model begin
+
+=========================  ======  ===========  ===========  ===========
+term                       unit    tt           ss_cold      ff_hot
+=========================  ======  ===========  ===========  ===========
+Cs                         fF      4019.4       4415.3       3623.3
+Cf                         fF      668.67       734.65       602.65
+Cp, top plate to the rest  fF      207.13       204.67       212.24
+C(sw to xn)                fF      0            0            0
+A0                         V/V     3910.2       4039.4       3790.6
+GBW, real load             MHz     44.012       38.679       51.788
+SR, outp - outn            V/us    23.07        17.301       29.517
+Ron of phi2                ohm     267.06       245.42       276.26
+tau                        ns      27.546       31.075       23.633
+Vaz, output                mV      -1.3893e-06  -2.1425e-07  -6.7805e-07
+Vinj, output               mV      0.055409     0.037191     0.082296
+kT/C, input                uV rms  45.409       38.185       52.244
+vs, sampled, input         uV rms  56.332       46.687       64.974
+vh, hold, input            uV rms  39.026       33.756       43.498
+gain, 0 to 150 mV          V/V     6.0129       6.0112       6.0151
+model against transistors  mV      0.028797     0.044321     0.042034
+=========================  ======  ===========  ===========  ===========
+
 .. results model end
 
 The extracted core holds no capacitance from sw to either top plate, so the coupling term is

@@ -88,123 +88,21 @@ parameter comes from.
      - .noise in the track (charge through the autozero switches on a copy of Cs) and in the
        hold (output, over the model's gain)
 
-3. Fitted values
-================
-
-The next table gives the parameters at each corner, from `signoff sim signoff/isense.toml
-model` at commit 178c840 (2026-12-20). Capacitances are the means of the two sides.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Parameter
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Cs (fF)
-     - 4019.4
-     - 4415.3
-     - 3623.3
-   * - Cf (fF)
-     - 668.67
-     - 734.65
-     - 602.65
-   * - Cp (fF)
-     - 207.1
-     - 204.7
-     - 212.2
-   * - C(sw to xn) (fF)
-     - 0
-     - 0
-     - 0
-   * - A0 (V/V)
-     - 3910
-     - 4039
-     - 3791
-   * - GBW (MHz)
-     - 44.0
-     - 38.7
-     - 51.8
-   * - SR, outp - outn (V/us)
-     - 23.1
-     - 17.3
-     - 29.5
-   * - Ron of phi2 (ohm)
-     - 267
-     - 245
-     - 276
-   * - tau (ns)
-     - 27.5
-     - 31.1
-     - 23.6
-   * - phi2 delay (ns)
-     - 6.4
-     - 7.3
-     - 5.6
-   * - Vaz (mV)
-     - -1.4e-06
-     - -2.1e-07
-     - -6.8e-07
-   * - Vinj (mV)
-     - 0.0554
-     - 0.0372
-     - 0.0823
-   * - kT/C (uV rms)
-     - 45.4
-     - 38.2
-     - 52.2
-   * - vs, sampled (uV rms)
-     - 56.3
-     - 46.7
-     - 65.0
-   * - vh, hold (uV rms)
-     - 39.0
-     - 33.8
-     - 43.5
-   * - Input noise (uV rms)
-     - 68.5
-     - 57.6
-     - 78.2
-   * - Gain, 0 to 150 mV (V/V)
-     - 6.0129
-     - 6.0112
-     - 6.0151
-
-4. Agreement
-============
+3. Fitted values and agreement
+==============================
 
 The bench runs the whole channel, with the sequencer's RTL, at DC inputs through 0.5 ohm from
 0 to 150 mV in steps of 25 mV, one level a clock period from the first hold edge after the
 wake (3.5 us). ks stays at 0 V and sw steps to minus the next level 20 ns after each read. The
 held output is read 400 ns after each hold edge and compared with the model at the same
 instant. The row model_agreement bounds the worst difference at 3 mV, output-referred. The
-next table gives the worst difference at each corner from the runs of section 3, with the CPU
-time of the whole bench.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - Worst difference (mV)
-     - At input (mV)
-     - CPU time (min)
-   * - tt
-     - 0.0288
-     - 150
-     - 3.9
-   * - ss_cold
-     - 0.0443
-     - 150
-     - 4.0
-   * - ff_hot
-     - 0.0420
-     - 150
-     - 3.8
+bench prints that difference alone and writes the fitted parameters with the model's and the
+transistors' held outputs into ``model.json`` of its run folder. The datasheet, section 9,
+lists them at each corner of a CI run.
 
 At full scale the common-mode term of section 1 adds 1.8 to 2.2 mV to the held output, and
-the finite A0 takes 1.6 to 1.8 mV off it. Leaving either out would put the model about 2 mV
+the finite A0 takes 1.6 to 1.8 mV off it (model bench, `signoff sim` at each corner at commit
+178c840). Leaving either out would put the model about 2 mV
 from the transistors.
 
 The planted fault cf_wrong_unit draws both Cf units from a 20 um MIM, in the schematic and
@@ -213,7 +111,7 @@ from 6.0129 to 6.6167 V/V and it still agrees with the transistors within 0.254 
 gain row fails at every corner (6.617 to 6.619 V/V). Both are `signoff sim` runs on the
 patched copy, 2026-12-20.
 
-5. Records
+4. Records
 ==========
 
 Three records are too long for CI and are make targets. Each fit is one run of the model

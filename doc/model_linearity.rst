@@ -4,7 +4,8 @@ Model record: linearity
 
 Every figure comes from the Python model, with the parameters that the model bench fitted at
 each corner from block runs on the extracted core (capacitance only) and the other cells'
-schematics. The runs are listed in section 2.
+schematics. The runs are listed in section 2. This record is written by ``model/records.py``
+(``make model-records``).
 
 1. Linearity
 ============

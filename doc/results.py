@@ -47,6 +47,7 @@ MODEL_TERMS = (
 COMMAND_SOURCES = {
     "logic": "RTL, Icarus",
     "flow": "routed sequencer, OpenROAD",
+    "model": "model against extracted core, other cells schematic",
 }
 
 
