@@ -280,7 +280,9 @@ time (ns)       event
 900 to 1020     output valid, read by the converter
 ==============  ==================================================================
 
-The orders that keep the charge intact are listed below with their worst margins.
+The orders that keep the charge intact are listed below with their worst figures. The net hold
+instant (sampling_instant) comes from the channel with the extracted core, and the others
+from the phase generator's own bench.
 
 =========================  ==============================================  ==============
 order                      interval                                        run E

@@ -78,7 +78,9 @@ plots. The table below gives the specification's rows with the worst figure over
 corners. Every figure comes from run E, `make test` in a fresh clone with an empty HOME at
 commit edeb935 (2026-12-20), as CI runs it. The benches simulate the core's layout extraction
 (capacitance only) and the schematics of the other cells. Run E took 26.5 minutes of wall
-time on eight cores, and all three configurations ended in SIGNOFF PASS.
+time on eight cores, and all three configurations ended in SIGNOFF PASS. Run F, the same at
+commit ff8a929, which adds the datasheet's tables and plots from run E, gave the same value for
+every row and SIGNOFF PASS on every configuration in 30.4 minutes.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
