@@ -315,8 +315,9 @@ run                         third rising clk edge                    2 to 3 us
 ready                       next rising clk edge                     3.9 us at most
 ==========================  =======================================  ===================
 
-At the first wake from zero charge, bias_ok rises, falls for 0.2 to 0.3 us while vcm dips below
-the level of its check, and rises again. It stays high from 0.9 to 1.1 us after en in run E,
+At the first wake from zero charge, bias_ok rises, falls for 0.2 to 0.3 us while the
+precharge and autozero switches first close onto vcm and vcm dips below the level of its
+check, and rises again. It stays high from 0.9 to 1.1 us after en in run E,
 before the third clock edge, so run is not affected. The wake sequence from power-down is
 plotted below.
 

@@ -467,6 +467,17 @@ Core too small for the power grid
 Decap cells
    The kit's decap cells broke rule M1.b after placement, so the fill is filler cells alone.
 
+1.16 First wake
+---------------
+
+bias_ok falls once after en
+   At the first wake from zero charge, bias_ok rose, fell for 0.2 to 0.3 us and rose again
+   (wake bench, run E, every corner). At tt the phase generator's enable comes up 0.7 us after
+   en and closes the precharge and autozero switches onto vcm, which dips from 1.49 to 1.25 V,
+   below the check's tap at 1.34 V. bias_ok is high for good 0.9 to 1.1 us after en, and run
+   waits for the third clock edge, at least 2 us after en, so no read is affected. The dip was
+   left as it is, and the datasheet describes it.
+
 2. Crossed corners
 ==================
 

@@ -2,6 +2,8 @@
 # test_logic.py  tests of the sequencer testbench and reset test
 # ----------------------------------------------------------------------
 import pathlib
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -13,6 +15,16 @@ import logic  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RTL = ROOT / "rtl" / "sequencer.sv"
+
+
+def patched(tmp_path, case):
+    """A copy of the RTL with one deliberate test bug from tests/cases applied."""
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl")
+    with open(CASES / case) as patch:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(copy)], stdin=patch, check=True)
+    return copy / "rtl" / "sequencer.sv"
 
 
 def run(capsys, tmp_path, *sources):
@@ -29,22 +41,22 @@ def test_design_passes(capsys, tmp_path):
     assert figures == {"failures": 0, "unknown_outputs": 0}
 
 
-# Each copy moves one edge, one phase or one clear of the design.
+# Each patch moves one edge, one phase or one clear of the design.
 @pytest.mark.parametrize("case", [
-    "sequencer_run_late.sv",
-    "sequencer_ok_single.sv",
-    "sequencer_gate_high.sv",
-    "sequencer_bias_reset.sv",
+    "sequencer_run_late.patch",
+    "sequencer_ok_single.patch",
+    "sequencer_gate_high.patch",
+    "sequencer_bias_reset.patch",
 ])
 def test_wrong_edge_fails_the_bench(capsys, tmp_path, case):
-    code, figures, _ = run(capsys, tmp_path, CASES / case)
+    code, figures, _ = run(capsys, tmp_path, patched(tmp_path, case))
     assert code == 0
     assert figures["failures"] > 0
     assert figures["unknown_outputs"] == 0
 
 
 def test_ready_outside_reset_is_unknown(capsys, tmp_path):
-    code, figures, _ = run(capsys, tmp_path, CASES / "sequencer_ready_no_reset.sv")
+    code, figures, _ = run(capsys, tmp_path, patched(tmp_path, "sequencer_ready_no_reset.patch"))
     assert code == 0
     assert figures["failures"] > 0 and figures["unknown_outputs"] > 0
 
@@ -52,7 +64,7 @@ def test_ready_outside_reset_is_unknown(capsys, tmp_path):
 # A gate without reset works as the bench expects, but leaves clk_gated
 # unknown while clk is held high in reset.
 def test_gate_without_reset(capsys, tmp_path):
-    code, figures, _ = run(capsys, tmp_path, CASES / "sequencer_gate_no_reset.sv")
+    code, figures, _ = run(capsys, tmp_path, patched(tmp_path, "sequencer_gate_no_reset.patch"))
     assert code == 0
     assert figures["failures"] == 0
     assert figures["unknown_outputs"] > 0
