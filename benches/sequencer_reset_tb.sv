@@ -7,14 +7,11 @@ module sequencer_reset_tb;
 
     localparam real PERIOD    = 1000.0;
     localparam real HALF      = PERIOD / 2;
-    localparam int  UNITS     = 48;
+    localparam int  UNITS     = 96;
     localparam int  STEPS     = 40;
     localparam int  SEED      = 9157;
     localparam real RUN_TIME  = 60000.0;
     localparam int  REPORTS   = 20;
-
-    logic [UNITS-1:0] clk, rst_n, en, bias_ok;
-    logic [UNITS-1:0] bias_en, run, ready, clk_gated;
 
     logic [3:0] unknown [UNITS];
     logic       reset_seen [UNITS];
@@ -26,7 +23,10 @@ module sequencer_reset_tb;
     // Every copy powers up with unknown flops and takes its own reset, with
     // levels, clock and timing set by its number. CLOCK_MODE 0 holds clk low
     // through the reset, 1 holds it high and 2 runs it. A late reset follows
-    // 2.3 us of rst_n high.
+    // 2.3 us of rst_n high. The first half drives its inputs from x at time 0.
+    // The second half sets them at declaration, rst_n high, so no input
+    // changes at time 0 and rst_n falls onto levels of en and bias_ok that
+    // have been settled since power-up.
 
     for (genvar i = 0; i < UNITS; i++) begin : unit
         localparam logic EN_LEVEL   = i % 2;
@@ -34,21 +34,27 @@ module sequencer_reset_tb;
         localparam int   CLOCK_MODE = (i / 4) % 3;
         localparam bit   LATE_RESET = (i / 12) % 2;
         localparam bit   LONG_RESET = (i / 24) % 2;
+        localparam bit   SETTLED    = (i / 48) % 2;
 
+        logic       clk     = SETTLED ? CLOCK_MODE == 1 : 1'bx;
+        logic       rst_n   = SETTLED ? 1'b1 : 1'bx;
+        logic       en      = SETTLED ? EN_LEVEL : 1'bx;
+        logic       bias_ok = SETTLED ? OK_LEVEL : 1'bx;
+        logic       bias_en, run, ready, clk_gated;
         logic       clock_on;
         logic [3:0] outputs;
         int         seed = SEED + i;
         int         tick = 0;
 
         sequencer dut (
-            .clk       (clk[i]),
-            .rst_n     (rst_n[i]),
-            .en        (en[i]),
-            .bias_ok   (bias_ok[i]),
-            .bias_en   (bias_en[i]),
-            .run       (run[i]),
-            .ready     (ready[i]),
-            .clk_gated (clk_gated[i])
+            .clk       (clk),
+            .rst_n     (rst_n),
+            .en        (en),
+            .bias_ok   (bias_ok),
+            .bias_en   (bias_en),
+            .run       (run),
+            .ready     (ready),
+            .clk_gated (clk_gated)
         );
 
         function automatic int pick(int count);
@@ -59,13 +65,14 @@ module sequencer_reset_tb;
         // Each copy has its own skew, kept half a nanosecond off the grid of
         // the stimulus, so no input changes on a clock edge.
         initial begin
-            clk[i]   = CLOCK_MODE == 1;
+            if (!SETTLED)
+                clk = CLOCK_MODE == 1;
             clock_on = CLOCK_MODE == 2;
             #(0.5 + 37 * i % 500);
             forever begin
                 #(HALF);
                 if (clock_on)
-                    clk[i] = ~clk[i];
+                    clk = ~clk;
             end
         end
 
@@ -73,31 +80,32 @@ module sequencer_reset_tb;
         // Inputs are driven from 1 ns on, after every process has started,
         // so the first assertion is an event and not a race at time 0.
         initial begin
-            unknown[i]     = 4'b0;
-            reset_seen[i]  = 1'b0;
-            rst_n[i]       = 1'bx;
-            en[i]          = EN_LEVEL;
-            bias_ok[i]     = OK_LEVEL;
+            unknown[i]    = 4'b0;
+            reset_seen[i] = 1'b0;
+            if (!SETTLED) begin
+                en      = EN_LEVEL;
+                bias_ok = OK_LEVEL;
+            end
             #1;
             if (LATE_RESET) begin
-                rst_n[i] = 1'b1;
+                rst_n = 1'b1;
                 #2299;
             end
-            rst_n[i] = 1'b0;
+            rst_n = 1'b0;
             #(LONG_RESET ? 3700 : 200);
-            rst_n[i] = 1'b1;
+            rst_n = 1'b1;
             #300 clock_on = 1'b1;
-            en[i]      = 1'b1;
-            bias_ok[i] = 1'b1;
+            en      = 1'b1;
+            bias_ok = 1'b1;
             #6000;
 
             repeat (STEPS) begin
                 #(1 + pick(1500));
                 case (pick(8))
-                    0, 1:    en[i] = !en[i];
-                    2, 3:    bias_ok[i] = !bias_ok[i];
-                    4:       begin rst_n[i] = 1'b0; #(1 + pick(700)); rst_n[i] = 1'b1; end
-                    default: begin en[i] = 1'b1; bias_ok[i] = 1'b1; end
+                    0, 1:    en = !en;
+                    2, 3:    bias_ok = !bias_ok;
+                    4:       begin rst_n = 1'b0; #(1 + pick(700)); rst_n = 1'b1; end
+                    default: begin en = 1'b1; bias_ok = 1'b1; end
                 endcase
             end
         end
@@ -105,19 +113,18 @@ module sequencer_reset_tb;
         // Check
         // The outputs are gathered into a vector first, because Icarus finds a
         // concatenation of bit-selects unknown when none of them is.
-        assign outputs = {bias_en[i], run[i], ready[i], clk_gated[i]};
+        assign outputs = {bias_en, run, ready, clk_gated};
 
-        always @(clk[i] or rst_n[i] or en[i] or bias_ok[i]
-                 or bias_en[i] or run[i] or ready[i] or clk_gated[i])
+        always @(clk or rst_n or en or bias_ok or bias_en or run or ready or clk_gated)
             tick <= #0.001 tick + 1;
 
         always @(tick) begin
-            if (rst_n[i] === 1'b0)
+            if (rst_n === 1'b0)
                 reset_seen[i] = 1'b1;
             if (reset_seen[i]) begin
                 if ($isunknown(outputs) && reports < REPORTS) begin
                     $display("unknown output of copy %0d at %.3f ns: bias_en %b, run %b, ready %b, clk_gated %b",
-                             i, $realtime, bias_en[i], run[i], ready[i], clk_gated[i]);
+                             i, $realtime, bias_en, run, ready, clk_gated);
                     reports++;
                 end
                 for (int k = 0; k < 4; k++)

@@ -348,10 +348,11 @@ clk_gated  clk gated by the synchronised en, first pulse at the second edge with
 =========  ==================================================================================
 
 The channel benches co-simulate the RTL in Icarus through d_cosim, and the current benches
-use the netlist that Yosys synthesises from the same file on the kit's standard cells. The
-netlist takes the kit's clock-gating cell (sg13g2_lgcp_1) with its clock held low in reset,
-and the Icarus model a latch with a clear and an AND. A unit test runs both under the same
-4,000 random clock cycles and requires equal outputs at every nanosecond.
+use the netlist that Yosys synthesises from the same file on the kit's standard cells. In both
+views rst_n clears every flop whatever the levels of en and bias_ok. The netlist takes the
+kit's clock-gating cell (sg13g2_lgcp_1) with its clock held low in reset, and the Icarus model
+a latch with a clear and an AND. A unit test runs both under the same 4,000 random clock cycles
+and requires equal outputs at every nanosecond.
 
 The testbench (``benches/sequencer_tb.sv``) compares bias_en, run, ready and clk_gated with a
 reference model 1 ps after every change of an input or an output. A reset that comes during
@@ -377,12 +378,14 @@ clock stop       48     clk held high or low for 5 us in six states, with en, bi
 random           400    16 steps each from a fixed seed
 ===============  =====  ===================================================================
 
-The reset test (``benches/sequencer_reset_tb.sv``) powers up 48 copies of the sequencer with
+The reset test (``benches/sequencer_reset_tb.sv``) powers up 96 copies of the sequencer with
 unknown flops, covering en and bias_ok high or low, clk held low, held high or running, a
-reset from power-up or after 2.3 us, and resets of 0.2 and 3.7 us. Each copy is then enabled
-and driven by 40 random steps, and every x or z on an output after its rst_n has been low is
-counted. Both benches fail if their stimulus misses a state that it must reach. A planted
-fault that raises ready on the same edge as run is caught by the testbench.
+reset from power-up or after 2.3 us, and resets of 0.2 and 3.7 us. Half of the copies drive
+their inputs from x at time 0, and half set them at declaration, so that rst_n falls onto
+levels of en and bias_ok that have held since power-up. Each copy is then enabled and driven
+by 40 random steps, and every x or z on an output after its rst_n has been low is counted.
+Both benches fail if their stimulus misses a state that it must reach. A planted fault that
+raises ready on the same edge as run is caught by the testbench.
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (``flow/run.sh``) on a
 100 um by 100 um die with a core of about 60 um a side. It is timed at the slow (1.08 V,

@@ -467,6 +467,22 @@ Core too small for the power grid
 Decap cells
    The kit's decap cells broke rule M1.b after placement, so the fill is filler cells alone.
 
+Reset by an edge of the combined clear
+   The flops were cleared on a falling edge of rst_n & en (the en synchroniser) and of
+   rst_n & en & bias_ok (ok_meta, run and ready). With en or bias_ok low since power-up that
+   clear was already low, so a falling rst_n made no edge, and in Icarus run and ready kept
+   their power-up x until the first rising clk edge, or for as long as clk stayed stopped. The
+   reset test had missed it, because every copy drove en and bias_ok at time 0 while rst_n was
+   x, and that first fall of the clear cleared the flops. Copies that set their inputs at
+   declaration read 78 unknown outputs (logic bench, 2026-12-21). The synthesised netlist clears
+   by level and was not affected. One branch that tested rst_n, en and bias_ok together under
+   three edges stopped Yosys (multiple edge-sensitive events for one signal). rst_n now has a
+   branch of its own in each flop group, ahead of en or en & bias_ok, and the test reads 0.
+   Yosys then mapped a clear gate for each flop (15 cells in place of 12), because abc took
+   dfflibmap's inverter on every clear as a separate output. opt_merge after dfflibmap restores
+   the 12 cells of the earlier netlist. A planted case that restores the edge-only clear on a
+   copy of the RTL keeps the test honest.
+
 1.16 First wake
 ---------------
 

@@ -209,6 +209,12 @@ eased. The table lists each failing case with its fix and the row or run that co
      - minor
      - A reversed-order case that can fail, and an unknown subcircuit is an error.
      - unit tests of the stress measurement
+   * - R27
+     - With en or bias_ok low since power-up, a falling rst_n left run and ready unknown in
+       Icarus until a clk edge.
+     - minor
+     - rst_n clears each flop group in a branch of its own.
+     - row logic_reset, copies with inputs set at declaration
 
 R4 is now covered by row hold_disturbance on the extracted core, with the core's coupling rows
 bounding C(sw to xp) and C(sw to xn). R10 is covered by the drawn core: the autozero switches

@@ -14,22 +14,26 @@ module sequencer (
     output logic clk_gated
 );
 
-    logic enable_clear_n;
-    logic run_clear_n;
+    logic run_enable;
     logic en_meta;
     logic en_sync;
     logic ok_meta;
 
-    // Clears
-    assign enable_clear_n = rst_n & en;
-    assign run_clear_n    = rst_n & en & bias_ok;
-
     // Bias enable
     assign bias_en = en;
 
+    // Clears
+    // Each flop group takes rst_n in a branch of its own, so that a falling
+    // rst_n clears it in simulation even while en or bias_ok already holds
+    // the other clear low. Synthesis merges both into one asynchronous clear.
+    assign run_enable = en & bias_ok;
+
     // en synchroniser
-    always_ff @(posedge clk or negedge enable_clear_n)
-        if (!enable_clear_n) begin
+    always_ff @(posedge clk or negedge rst_n or negedge en)
+        if (!rst_n) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else if (!en) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
         end else begin
@@ -40,8 +44,12 @@ module sequencer (
     // bias_ok synchroniser, run and ready
     // run is the second bias_ok synchroniser flop, so it rises on the same
     // edge as the synchronised bias_ok once en has been seen for two edges.
-    always_ff @(posedge clk or negedge run_clear_n)
-        if (!run_clear_n) begin
+    always_ff @(posedge clk or negedge rst_n or negedge run_enable)
+        if (!rst_n) begin
+            ok_meta <= 1'b0;
+            run     <= 1'b0;
+            ready   <= 1'b0;
+        end else if (!run_enable) begin
             ok_meta <= 1'b0;
             run     <= 1'b0;
             ready   <= 1'b0;

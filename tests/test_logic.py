@@ -61,14 +61,20 @@ def test_ready_outside_reset_is_unknown(capsys, tmp_path):
     assert figures["failures"] > 0 and figures["unknown_outputs"] > 0
 
 
-# A gate without reset works as the bench expects, but leaves clk_gated
-# unknown while clk is held high in reset.
-def test_gate_without_reset(capsys, tmp_path):
-    code, figures, _ = run(capsys, tmp_path, patched(tmp_path, "sequencer_gate_no_reset.patch"))
+# Each patch works as the testbench expects but leaves an output unknown
+# after reset. A gate without reset leaves clk_gated unknown while clk is held
+# high in reset. Flops cleared by an edge of the combined clear alone stay
+# unknown after a reset that falls while en or bias_ok is already low.
+@pytest.mark.parametrize("case, seen", [
+    ("sequencer_gate_no_reset.patch", "clk_gated x"),
+    ("sequencer_edge_clear.patch", "run x, ready x"),
+])
+def test_unknown_after_reset(capsys, tmp_path, case, seen):
+    code, figures, _ = run(capsys, tmp_path, patched(tmp_path, case))
     assert code == 0
     assert figures["failures"] == 0
     assert figures["unknown_outputs"] > 0
-    assert "clk_gated x" in (tmp_path / "sequencer_reset_tb.log").read_text()
+    assert seen in (tmp_path / "sequencer_reset_tb.log").read_text()
 
 
 # missing or garbled input
