@@ -109,7 +109,9 @@ passives).
 condition                   range                            note
 ==========================  ===============================  =================================
 vdda                        3.0 to 3.6 V
-vcore                       1.08 to 1.32 V                   may be absent with vdda up
+vcore                       1.08 to 1.32 V                   may be absent with vdda up only
+                                                             while sw rests (converter not
+                                                             switching)
 temperature                 -40 to 85 C
 clk                         1 MHz, 50 % duty, 2 ns edges
 ks - sw                     0 to 150 mV                      while the low side conducts
@@ -280,9 +282,10 @@ time (ns)       event
 900 to 1020     output valid, read by the converter
 ==============  ==================================================================
 
-The orders that keep the charge intact are listed below with their worst figures. The net hold
-instant (sampling_instant) comes from the channel with the extracted core, and the others
-from the phase generator's own bench.
+The orders that keep the charge intact are listed below with their worst figures. The opening
+of the autozero switches (sampling_instant) comes from the channel with the extracted core, and
+the others from the phase generator's own bench. The track lags the input, so a ramping input
+is held as it stood a few nanoseconds before clk falls, not at this instant.
 
 =========================  ==============================================  ==============
 order                      interval                                        run E
@@ -293,7 +296,7 @@ break_before_make          phi1 falling to the clamp turning on            2.59 
 break_before_make_track    clamp off to phi1 rising                        2.82 ns at least
 hold_node_reset            clk falling to phi2 rising                      7.66 ns at most
 hold_node_release          phi2 falling to phi1e rising                    1.98 ns at least
-sampling_instant           net hold instant after clk falls                3.56 ns at most
+sampling_instant           autozero switches opening after clk falls       3.56 ns at most
 =========================  ==============================================  ==============
 
 7. Power-up and power-down
@@ -326,9 +329,10 @@ plotted below.
 Run and ready fall at once when en falls, rst_n is asserted or bias_ok falls. The bias turns
 off with en, the phases stop with phi2 high and the clamps on, and the clock to the level
 shifter is gated in the core domain. The power-down current is read from a transient 6 us
-after en falls, with clk running and sw switching. With vdda up and vcore absent, the level
-shifters are held low, phi1 stays below 0.06 V and the channel draws under 0.03 uA
-(nocore rows).
+after en falls, with clk running and sw switching. With vdda up, vcore absent and sw at rest,
+the level shifters are held low, phi1 stays below 0.06 V and the channel draws under 0.03 uA
+(nocore rows). Without vcore the T-switches are not held off, so a switching sw drives the hold
+nodes below vss and the gain stage's devices above 3.6 V.
 
 8. Sequencer
 ============

@@ -89,7 +89,8 @@ case, its severity, the fix and the run that covers it.
      - The aperture budget used Ron·Cs and missed about 20 ns of autozero loop lag.
      - minor
      - The budget uses the net sampling instant and allocates it to the function row.
-     - row function; project row sampling_instant
+     - row function; project row sampling_instant times the autozero switches opening, not
+       the lag
    * - R13
      - The settling split ignored the 16 ns phi2 delay and the pole of its switch.
      - minor
