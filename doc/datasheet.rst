@@ -36,7 +36,7 @@ power-down current                      0.86 uA         ff_hot, 3.6 V, 1.32 V
 core area                               44,346 um2      213.2 um by 208.0 um
 ======================================  ==============  ==============================
 
-Every figure of this datasheet comes from run E (section 5), unless another run is named.
+Every figure of this datasheet comes from run H (section 5), unless another run is named.
 
 2. Block diagram
 ================
@@ -100,10 +100,10 @@ vss            ground              analog ground and substrate
 4. Operating conditions
 =======================
 
-Every figure of section 5 holds within the conditions below. The three corners of sign-off
-are tt (3.3 V, 1.2 V, 27 C, typical devices and passives), ss_cold (3.0 V, 1.08 V, -40 C,
-slow devices, worst-case passives) and ff_hot (3.6 V, 1.32 V, 85 C, fast devices, best-case
-passives).
+Every figure of section 5 holds within the conditions below, except the device stress
+listed in section 11. The three corners of sign-off are tt (3.3 V, 1.2 V, 27 C, typical
+devices and passives), ss_cold (3.0 V, 1.08 V, -40 C, slow devices, worst-case passives) and
+ff_hot (3.6 V, 1.32 V, 85 C, fast devices, best-case passives).
 
 ==========================  ===============================  =================================
 condition                   range                            note
@@ -129,7 +129,7 @@ corner column holds the worst figure at that corner, with the rows' crossings of
 temperature (``at``) counted at the corner that they start from. The margin is the smallest
 distance of any figure to its limit, in the unit of the limit. A blank cell is a corner at
 which the row does not run. The offset and dip rows are stretch rows, which gate nothing.
-Run E is ``make test`` in a fresh clone with an empty HOME at commit edeb935 (2026-12-20), as
+Run H is ``make test`` in a fresh clone with an empty HOME at commit ca9a271 (2026-12-21), as
 CI runs it, and all three configurations ended in SIGNOFF PASS. The tables of this section and
 the plots are written from that run by ``doc/results.py`` and ``doc/plots.py``.
 
@@ -138,77 +138,77 @@ the plots are written from that run by ``doc/results.py`` and ``doc/plots.py``.
 ====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
 row                                   limit                tt          ss_cold     ff_hot      margin    source                                               run
 ====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
-function_tt                           <= 6.75 mV           0.45632                             6.2937    extracted core, other cells schematic                run E
-function                              <= 6.75 mV           0.45632     0.44319     0.47539     6.2746    extracted core, other cells schematic                run E
-device_stress                         <= 3.6 V             3.5991      3.599       3.5998      0.0002    extracted core, other cells schematic                run E
-hold_disturbance                      <= 3 mV              1.4221e-07  6.9535e-07  2.7257e-07  3         extracted core, other cells schematic                run E
-gain                                  >= 5.88 <= 6.12 V/V  6.0126      6.0107      6.0147      0.1053    extracted core, other cells schematic                run E
-settling                              <= 400 ns            163.06      190.75      137.64      209.25    extracted core, other cells schematic                run E
-noise                                 <= 150 uV rms        68.87                               81.13     extracted core, other cells schematic                run E
-wake_time                             <= 5 us              3.9154      3.9157      3.9153      1.0843    extracted core, other cells schematic                run E
-wake_error                            <= 1 %               0.00087585  0.0048243   0.0012191   0.99518   extracted core, other cells schematic                run E
-active_current                        <= 500 uA            209.66                              290.34    extracted core, other cells schematic                run E
-powerdown_current                     <= 1 uA                                      0.86497     0.13503   extracted core, other cells schematic                run E
-model_agreement                       <= 3 mV              0.028797    0.044321    0.042034    2.9557    model against extracted core, other cells schematic  run E
-stability                             >= 60 deg            82.577      79.579      83.446      19.579    extracted core, other cells schematic                run E
-cm_stability                          >= 45 deg            89.13       89.161      89.073      44.073    extracted core, other cells schematic                run E
-startup                               <= 2 us              0.17599     0.3161      0.13062     1.6839    schematic                                            run E
-logic_bench                           <= 0                 0                                   0         RTL, Icarus                                          run E
-logic_reset                           <= 0                 0                                   0         RTL, Icarus                                          run E
-flow_violations                       <= 0                 0                                   0         routed sequencer, OpenROAD                           run E
-flow_derate                           >= 5 %               5                                   0         routed sequencer, OpenROAD                           run E
-setup_slack_slow                      >= 0 ns              49.315                              49.315    routed sequencer, OpenROAD                           run E
-hold_slack_slow                       >= 0 ns              0.323                               0.323     routed sequencer, OpenROAD                           run E
-setup_slack_fast                      >= 0 ns              49.729                              49.729    routed sequencer, OpenROAD                           run E
-hold_slack_fast                       >= 0 ns              0.1069                              0.1069    routed sequencer, OpenROAD                           run E
-offset                                >= -8 <= 8 mV        -1.2171                             6.7829    extracted core, other cells schematic                run E
-dip_disturbance                       <= 1 mV              1.2131e-07  3.2126e-07  1.0953e-07  1         extracted core, other cells schematic                run E
-sampling_instant                      <= 10 ns             2.715       3.56        2.927       6.44      extracted core, other cells schematic                run E
-function_cold_high_supply             <= 6.75 mV                       0.50366                 6.2463    extracted core, other cells schematic                run E
-stress_cold_high_supply               <= 3.6 V                         3.6                     0         extracted core, other cells schematic                run E
-ramp_ready_valid                      <= 0                             0                       0         extracted core, other cells schematic                run E
-ramp_ready_reads                      >= 1                             3                       2         extracted core, other cells schematic                run E
-nocore_current                        <= 1 uA                                      0.02256     0.97744   extracted core, other cells schematic                run E
-nocore_phi1                           <= 0.3 V                                     0.030309    0.26969   extracted core, other cells schematic                run E
-blanking_delay                        >= 50 <= 120 ns      79.973      92.426      68.134      18.134    schematic                                            run E
-hold_edge_delay                       <= 10 ns             1.195       1.384       1.055       8.616     schematic                                            run E
-series_lag                            >= 1 <= 3 ns         1.873       2.144       1.649       0.649     schematic                                            run E
-break_before_make                     >= 1 ns              3.046       3.585       2.592       1.592     schematic                                            run E
-break_before_make_track               >= 1 ns              3.352       3.939       2.816       1.816     schematic                                            run E
-hold_node_reset                       <= 16 ns             6.603       7.658       5.737       8.342     schematic                                            run E
-hold_node_release                     >= 1 ns              2.29        2.646       1.977       0.977     schematic                                            run E
-track_after_reset                     >= 1 ns              5.676       6.611       4.808       3.808     schematic                                            run E
-precharge_phases                      >= 1                 1           1           1           0         schematic                                            run E
-idle_phases                           >= 1                 1           1           1           0         schematic                                            run E
-powerdown_phases                      >= 1                 1           1           1           0         schematic                                            run E
-hold_stress                           <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run E
-dip_stress                            <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run E
-powerdown_stress                      <= 3.6 V             3.5953      3.5953      3.5998      0.0002    extracted core, other cells schematic                run E
-wake_stress                           <= 3.6 V             3.3         3           3.5998      0.0002    extracted core, other cells schematic                run E
-powerdown_vdrv                        <= 3.4 V             2.7489      2.322       3.1698      0.23024   extracted core, other cells schematic                run E
-hold_sw_low                           >= -0.62 <= -0.58 V  -0.60364    -0.60742    -0.59926    0.01258   extracted core, other cells schematic                run E
-hold_sw_high                          >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006213  extracted core, other cells schematic                run E
-dip_sw_low                            >= -0.82 <= -0.78 V  -0.80057    -0.80534    -0.79445    0.014448  extracted core, other cells schematic                run E
-dip_sw_high                           >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006163  extracted core, other cells schematic                run E
-powerdown_sw_low                      >= -0.82 <= -0.78 V  -0.79994    -0.79995    -0.7999     0.019901  extracted core, other cells schematic                run E
-powerdown_sw_high                     >= 3.58 <= 3.6 V     3.595       3.595       3.595       0.005     extracted core, other cells schematic                run E
-azsw_ron                              <= 10 kohm           2.2374      4.1464      1.5901      5.8536    schematic                                            run E
-refresh_ron                           <= 50 kohm           14.376      25.372      10.596      24.628    schematic                                            run E
-well_rail                             >= 2 V               2.1859      2.2754      2.0974      0.097392  schematic                                            run E
-vcm_buffer_stability                  >= 60 deg            75.417      77.807      72.998      12.998    extracted core, other cells schematic                run E
-startup_vcm                           <= 2 us              0.59024     0.9935      0.3652      1.0065    schematic                                            run E
-noise_typical_temperatures            <= 150 uV rms        75.76                               74.24     extracted core, other cells schematic                run E
-noise_slow_crossings                  <= 150 uV rms                    73.295                  76.705    extracted core, other cells schematic                run E
-startup_fast_cold_low_supply          <= 2 us                                      0.18115     1.8188    schematic                                            run E
-startup_vcm_fast_cold_low_supply      <= 2 us                                      0.64724     1.3528    schematic                                            run E
-nocore_current_fast_cold_low_supply   <= 1 uA                                      0.014502    0.9855    extracted core, other cells schematic                run E
-nocore_phi1_fast_cold_low_supply      <= 0.3 V                                     0.04751     0.25249   extracted core, other cells schematic                run E
-startup_typical_hot                   <= 2 us              0.17494                             1.8251    schematic                                            run E
-startup_vcm_typical_hot               <= 2 us              0.53753                             1.4625    schematic                                            run E
-nocore_current_slow_cold_high_supply  <= 1 uA                          0.017636                0.98236   extracted core, other cells schematic                run E
-nocore_phi1_slow_cold_high_supply     <= 0.3 V                         0.057647                0.24235   extracted core, other cells schematic                run E
-noise_sampled                         <= 75 uV rms         56.69                               18.31     extracted core, other cells schematic                run E
-noise_hold                            <= 60 uV rms         39.107                              20.893    extracted core, other cells schematic                run E
+function_tt                           <= 6.75 mV           0.45642                             6.2936    extracted core, other cells schematic                run H
+function                              <= 6.75 mV           0.45642     0.44242     0.41376     6.2936    extracted core, other cells schematic                run H
+device_stress                         <= 3.6 V             3.5991      3.599       3.5998      0.0002    extracted core, other cells schematic                run H
+hold_disturbance                      <= 3 mV              2.6396e-07  1.7884e-07  1.1217e-07  3         extracted core, other cells schematic                run H
+gain                                  >= 5.88 <= 6.12 V/V  6.0126      6.0107      6.0147      0.1053    extracted core, other cells schematic                run H
+settling                              <= 400 ns            163.06      190.75      137.63      209.25    extracted core, other cells schematic                run H
+noise                                 <= 150 uV rms        68.87                               81.13     extracted core, other cells schematic                run H
+wake_time                             <= 5 us              3.9158      3.9152      3.9153      1.0842    extracted core, other cells schematic                run H
+wake_error                            <= 1 %               0.00087585  0.0049019   0.0012191   0.9951    extracted core, other cells schematic                run H
+active_current                        <= 500 uA            209.66                              290.34    extracted core, other cells schematic                run H
+powerdown_current                     <= 1 uA                                      0.86505     0.13495   extracted core, other cells schematic                run H
+model_agreement                       <= 3 mV              0.028797    0.044421    0.042034    2.9556    model against extracted core, other cells schematic  run H
+stability                             >= 60 deg            82.577      79.579      83.446      19.579    extracted core, other cells schematic                run H
+cm_stability                          >= 45 deg            89.13       89.161      89.073      44.073    extracted core, other cells schematic                run H
+startup                               <= 2 us              0.17599     0.3161      0.13062     1.6839    schematic                                            run H
+logic_bench                           <= 0                 0                                   0         RTL, Icarus                                          run H
+logic_reset                           <= 0                 0                                   0         RTL, Icarus                                          run H
+flow_violations                       <= 0                 0                                   0         routed sequencer, OpenROAD                           run H
+flow_derate                           >= 5 %               5                                   0         routed sequencer, OpenROAD                           run H
+setup_slack_slow                      >= 0 ns              49.316                              49.316    routed sequencer, OpenROAD                           run H
+hold_slack_slow                       >= 0 ns              0.3219                              0.3219    routed sequencer, OpenROAD                           run H
+setup_slack_fast                      >= 0 ns              49.73                               49.73     routed sequencer, OpenROAD                           run H
+hold_slack_fast                       >= 0 ns              0.1066                              0.1066    routed sequencer, OpenROAD                           run H
+offset                                >= -8 <= 8 mV        -1.2171                             6.7829    extracted core, other cells schematic                run H
+dip_disturbance                       <= 1 mV              6.0989e-08  3.383e-07   4.6073e-07  1         extracted core, other cells schematic                run H
+sampling_instant                      <= 10 ns             2.355       3.519       2.918       6.481     extracted core, other cells schematic                run H
+function_cold_high_supply             <= 6.75 mV                       0.50124                 6.2488    extracted core, other cells schematic                run H
+stress_cold_high_supply               <= 3.6 V                         3.6                     0         extracted core, other cells schematic                run H
+ramp_ready_valid                      <= 0                             0                       0         extracted core, other cells schematic                run H
+ramp_ready_reads                      >= 1                             3                       2         extracted core, other cells schematic                run H
+nocore_current                        <= 1 uA                                      0.02256     0.97744   extracted core, other cells schematic                run H
+nocore_phi1                           <= 0.3 V                                     0.030309    0.26969   extracted core, other cells schematic                run H
+blanking_delay                        >= 50 <= 120 ns      79.973      92.426      68.134      18.134    schematic                                            run H
+hold_edge_delay                       <= 10 ns             1.195       1.384       1.055       8.616     schematic                                            run H
+series_lag                            >= 1 <= 3 ns         1.873       2.144       1.649       0.649     schematic                                            run H
+break_before_make                     >= 1 ns              3.046       3.585       2.592       1.592     schematic                                            run H
+break_before_make_track               >= 1 ns              3.352       3.939       2.816       1.816     schematic                                            run H
+hold_node_reset                       <= 16 ns             6.603       7.658       5.737       8.342     schematic                                            run H
+hold_node_release                     >= 1 ns              2.29        2.646       1.977       0.977     schematic                                            run H
+track_after_reset                     >= 1 ns              5.676       6.611       4.808       3.808     schematic                                            run H
+precharge_phases                      >= 1                 1           1           1           0         schematic                                            run H
+idle_phases                           >= 1                 1           1           1           0         schematic                                            run H
+powerdown_phases                      >= 1                 1           1           1           0         schematic                                            run H
+hold_stress                           <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run H
+dip_stress                            <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run H
+powerdown_stress                      <= 3.6 V             3.5953      3.5953      3.5998      0.0002    extracted core, other cells schematic                run H
+wake_stress                           <= 3.6 V             3.3         3           3.5998      0.0002    extracted core, other cells schematic                run H
+powerdown_vdrv                        <= 3.4 V             2.7489      2.322       3.1698      0.23024   extracted core, other cells schematic                run H
+hold_sw_low                           >= -0.62 <= -0.58 V  -0.60364    -0.60742    -0.59925    0.01258   extracted core, other cells schematic                run H
+hold_sw_high                          >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006213  extracted core, other cells schematic                run H
+dip_sw_low                            >= -0.82 <= -0.78 V  -0.80057    -0.80535    -0.79445    0.014448  extracted core, other cells schematic                run H
+dip_sw_high                           >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006163  extracted core, other cells schematic                run H
+powerdown_sw_low                      >= -0.82 <= -0.78 V  -0.79993    -0.79995    -0.7999     0.019901  extracted core, other cells schematic                run H
+powerdown_sw_high                     >= 3.58 <= 3.6 V     3.595       3.595       3.595       0.005     extracted core, other cells schematic                run H
+azsw_ron                              <= 10 kohm           2.2374      4.1464      1.5901      5.8536    schematic                                            run H
+refresh_ron                           <= 50 kohm           14.376      25.372      10.596      24.628    schematic                                            run H
+well_rail                             >= 2 V               2.1859      2.2754      2.0974      0.097392  schematic                                            run H
+vcm_buffer_stability                  >= 60 deg            75.417      77.807      72.998      12.998    extracted core, other cells schematic                run H
+startup_vcm                           <= 2 us              0.59024     0.9935      0.3652      1.0065    schematic                                            run H
+noise_typical_temperatures            <= 150 uV rms        75.76                               74.24     extracted core, other cells schematic                run H
+noise_slow_crossings                  <= 150 uV rms                    73.295                  76.705    extracted core, other cells schematic                run H
+startup_fast_cold_low_supply          <= 2 us                                      0.18115     1.8188    schematic                                            run H
+startup_vcm_fast_cold_low_supply      <= 2 us                                      0.64724     1.3528    schematic                                            run H
+nocore_current_fast_cold_low_supply   <= 1 uA                                      0.014502    0.9855    extracted core, other cells schematic                run H
+nocore_phi1_fast_cold_low_supply      <= 0.3 V                                     0.04751     0.25249   extracted core, other cells schematic                run H
+startup_typical_hot                   <= 2 us              0.17494                             1.8251    schematic                                            run H
+startup_vcm_typical_hot               <= 2 us              0.53753                             1.4625    schematic                                            run H
+nocore_current_slow_cold_high_supply  <= 1 uA                          0.017636                0.98236   extracted core, other cells schematic                run H
+nocore_phi1_slow_cold_high_supply     <= 0.3 V                         0.057647                0.24235   extracted core, other cells schematic                run H
+noise_sampled                         <= 75 uV rms         56.69                               18.31     extracted core, other cells schematic                run H
+noise_hold                            <= 60 uV rms         39.107                              20.893    extracted core, other cells schematic                run H
 ====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
 
 .. results isense end
@@ -220,13 +220,13 @@ The core's own rows are judged on its extraction alone. They are listed in the n
 ===================  =========  ==========  ==========  ==========  =======  ==============  =====
 row                  limit      tt          ss_cold     ff_hot      margin   source          run
 ===================  =========  ==========  ==========  ==========  =======  ==============  =====
-coupling_sw_xp       <= 1 fF    3.5816e-06  1.3813e-06  4.3581e-06  1        extracted core  run E
-coupling_sw_xn       <= 1 fF    0.00058277  0.00022529  0.012131    0.98787  extracted core  run E
-track_time_constant  <= 2 ns    0.71321     0.75121     0.65544     1.2488   extracted core  run E
-track_error          <= 100 uV  2.9676      1.957       4.1179      95.882   extracted core  run E
-vdrv_enabled_max     <= 3.4 V   2.7073      2.2744      3.1382      0.26183  extracted core  run E
-vdrv_enabled_min     >= 2 V     2.4991      2.1404      2.8192      0.14035  extracted core  run E
-vdrv_powerdown       <= 3.4 V   1.2733      1.2286      1.3546      2.0454   extracted core  run E
+coupling_sw_xp       <= 1 fF    3.5816e-06  1.3813e-06  4.3581e-06  1        extracted core  run H
+coupling_sw_xn       <= 1 fF    0.00058277  0.00022529  0.012131    0.98787  extracted core  run H
+track_time_constant  <= 2 ns    0.71321     0.75121     0.65544     1.2488   extracted core  run H
+track_error          <= 100 uV  2.9676      1.957       4.1179      95.882   extracted core  run H
+vdrv_enabled_max     <= 3.4 V   2.7073      2.2744      3.1382      0.26183  extracted core  run H
+vdrv_enabled_min     >= 2 V     2.4991      2.1404      2.8192      0.14035  extracted core  run H
+vdrv_powerdown       <= 3.4 V   1.2733      1.2286      1.3546      2.0454   extracted core  run H
 ===================  =========  ==========  ==========  ==========  =======  ==============  =====
 
 .. results core end
@@ -239,7 +239,7 @@ which no locked corner reaches. The next table holds that run.
 ========================  =============  ===========  ======  =====================================  =====
 row                       limit          ss_cold_bcs  margin  source                                 run
 ========================  =============  ===========  ======  =====================================  =====
-noise_slow_fast_passives  <= 150 uV rms  62.178       87.822  extracted core, other cells schematic  run E
+noise_slow_fast_passives  <= 150 uV rms  62.178       87.822  extracted core, other cells schematic  run H
 ========================  =============  ===========  ======  =====================================  =====
 
 .. results crossed end
@@ -264,7 +264,7 @@ these spectra from .noise, because ngspice has no periodic noise analysis.
 The converter's drivers lag clk by 20 ns and add 20 ns of dead time, so every dip and swing
 of sw falls in the hold and outside the valid window. The next table gives one period from a
 rising edge of clk. The delays are the phase generator's, worst over the three corners of
-run E, on the schematic.
+run H, on the schematic.
 
 ==============  ==================================================================
 time (ns)       event
@@ -288,7 +288,7 @@ the others from the phase generator's own bench. The track lags the input, so a 
 is held as it stood a few nanoseconds before clk falls, not at this instant.
 
 =========================  ==============================================  ==============
-order                      interval                                        run E
+order                      interval                                        run H
 =========================  ==============================================  ==============
 hold_edge_delay            clk falling to phi1e falling                    1.06 to 1.38 ns
 series_lag                 phi1e falling to phi1 falling                   1.65 to 2.14 ns
@@ -296,7 +296,7 @@ break_before_make          phi1 falling to the clamp turning on            2.59 
 break_before_make_track    clamp off to phi1 rising                        2.82 ns at least
 hold_node_reset            clk falling to phi2 rising                      7.66 ns at most
 hold_node_release          phi2 falling to phi1e rising                    1.98 ns at least
-sampling_instant           autozero switches opening after clk falls       3.56 ns at most
+sampling_instant           autozero switches opening after clk falls       3.52 ns at most
 =========================  ==============================================  ==============
 
 7. Power-up and power-down
@@ -306,7 +306,7 @@ The sequencer switches the bias on as soon as en rises and synchronises bias_ok.
 the later of the third rising edge of clk after en and the synchronised bias_ok, and ready
 rises one edge later, when the first held output is in its valid window. While the bias is on
 and run is low, the CMFB capacitors are tied to vcm and the autozero switches are closed, so
-the stage starts settled. The sequence is listed below with the worst figures of run E.
+the stage starts settled. The sequence is listed below with the worst figures of run H.
 
 ==========================  =======================================  ===================
 step                        event                                    time after en
@@ -320,7 +320,7 @@ ready                       next rising clk edge                     3.9 us at m
 
 At the first wake from zero charge, bias_ok rises, falls for 0.2 to 0.3 us while the
 precharge and autozero switches first close onto vcm and vcm dips below the level of its
-check, and rises again. It stays high from 0.9 to 1.1 us after en in run E,
+check, and rises again. It stays high from 0.9 to 1.1 us after en in run H,
 before the third clock edge, so run is not affected. The wake sequence from power-down is
 plotted below.
 
@@ -420,7 +420,7 @@ settling              slew at SR, then e(t) = e1 exp(-t/tau), tau = 1/(2 pi beta
 noise                 sqrt(2kT/Cs) for kT/C, sqrt(vs^2 + vh^2) in all from .noise
 ====================  ===========================================================================
 
-The fitted values at each corner of run E are given in the next table. Capacitances are the
+The fitted values at each corner of run H are given in the next table. Capacitances are the
 means of the two sides, and the last line is the row model_agreement.
 
 .. results model begin
@@ -443,7 +443,7 @@ kT/C, input                uV rms  45.409       38.185       52.244
 vs, sampled, input         uV rms  56.332       46.687       64.974
 vh, hold, input            uV rms  39.026       33.756       43.498
 gain, 0 to 150 mV          V/V     6.0129       6.0112       6.0151
-model against transistors  mV      0.028797     0.044321     0.042034
+model against transistors  mV      0.028797     0.044421     0.042034
 =========================  ======  ===========  ===========  ===========
 
 .. results model end
@@ -465,7 +465,7 @@ the linearity at 1,000 inputs (``doc/model_linearity.rst``), the spectrum of a s
 ======================
 
 The core is drawn by ``layout/core.py`` on the kit's PCells and measures 213.2 um by
-208.0 um (44,346 um2, reported by ``signoff run signoff/core.toml`` in run E, not judged). It
+208.0 um (44,346 um2, reported by ``signoff run signoff/core.toml`` in run H, not judged). It
 passes DRC with no error and LVS against ``cells/core.spice``. ks and sw enter on one edge
 into the two T-switches, which mirror each other about the axis of the array. The top plates
 leave the array on TopMetal1 from its far edge, and a vss plate on TopMetal2 covers the array
@@ -477,18 +477,28 @@ and the top-plate routes, so the extracted coupling from sw to either top plate 
 11. Listed misses
 =================
 
-Every row of section 5 is met in run E, and the planted faults are caught. One item stays
-open in ``signoff/pending``, where CI prints it. It is listed below with its best figures.
+Every row of section 5 is met in run H, and the planted faults are caught. Three items stay
+open in ``signoff/pending``, where CI prints them. They are listed below with their best
+figures.
 
-==========  ==========================================================================
-item        state
-==========  ==========================================================================
-cpu_budget  four benches take more CPU time at one corner than architecture section 6
-            allows: powerdown 4.4 min against 3, ramp 4.0 against 3, gain 2.02 against 2
-            and one offset sample 1.2 against 1 (``signoff sim``, 2026-12-20)
-==========  ==========================================================================
+==========================  ==========================================================
+item                        state
+==========================  ==========================================================
+cpu_budget                  four benches take more CPU time at one corner than
+                            architecture section 6 allows: powerdown 4.4 min against 3,
+                            ramp 4.0 against 3, gain 2.02 against 2 and one offset
+                            sample 1.2 against 1 (``signoff sim``, 2026-12-20)
+stress_typical_high_supply  device_stress reads 3.6044 V against 3.6 V with typical
+                            devices at 27 C and vdda 3.6 V, across drain and bulk of
+                            the OTA cascode xcpp (``signoff sim`` of the channel bench
+                            at tt with vdd=3.6, 2026-12-21), a crossing that no locked
+                            corner reaches; no change has been tried
+model_bench_path            the model bench stops when the project's path holds a
+                            capital letter, because ngspice lowercases the path of the
+                            compiled sequencer in its deck; not yet mended
+==========================  ==========================================================
 
-Three ways were tried to bring them within budget, and each is recorded in
+Three ways were tried to bring the four benches within budget, and each is recorded in
 ``doc/design_notes.rst``, sections 1.11 and 1.13. Looser truncation tolerances and larger
 steps stopped runs of other benches. Looser reltol and abstol stopped runs at the start of a
 track or at the bias start. Shorter stimuli brought channel and wake within budget, but gain

@@ -481,7 +481,13 @@ Reset by an edge of the combined clear
    Yosys then mapped a clear gate for each flop (15 cells in place of 12), because abc took
    dfflibmap's inverter on every clear as a separate output. opt_merge after dfflibmap restores
    the 12 cells of the earlier netlist. A planted case that restores the edge-only clear on a
-   copy of the RTL keeps the test honest.
+   copy of the RTL keeps the test honest. The channel bench at tt was run again to 6.92 us
+   with the earlier and the mended model (2026-12-21). The sequencer's outputs had the same
+   edges within the 2 ns time step, but ngspice took 15,009 time points in place of 14,934,
+   and the figures of the co-simulating benches moved slightly in run H (sampling_instant at
+   tt from 2.715 to 2.355 ns, function at ff_hot from 0.475 to 0.414 mV). The netlist's gates
+   take their inputs in another order, and powerdown_current moved from 0.86497 to
+   0.86505 uA. The routed block's slacks moved by at most 1.1 ps.
 
 1.16 First wake
 ---------------

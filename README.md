@@ -75,39 +75,37 @@ Every row of the locked limits and of the project's own, with its figure at each
 margin and its source, is listed in the datasheet (`doc/datasheet.rst`), section 5, which
 also holds the timing, the power-up sequence, the sequencer, the model's fitted terms and the
 plots. The table below gives the specification's rows with the worst figure over their
-corners. Every figure comes from run E, `make test` in a fresh clone with an empty HOME at
-commit edeb935 (2026-12-20), as CI runs it. The benches simulate the core's layout extraction
-(capacitance only) and the schematics of the other cells. Run E took 26.5 minutes of wall
-time on eight cores, and all three configurations ended in SIGNOFF PASS. Run F, the same at
-commit ff8a929, which adds the datasheet's tables and plots from run E, gave the same value for
-every row and SIGNOFF PASS on every configuration in 30.4 minutes.
+corners. Every figure comes from run H, `.ci/run` (`make test`) in a fresh clone with an empty
+HOME at commit ca9a271 (2026-12-21), as CI runs it. The benches simulate the core's layout
+extraction (capacitance only) and the schematics of the other cells. Run H took 18.7 minutes
+of wall time on eight cores, and all three configurations ended in SIGNOFF PASS.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| hold_disturbance | at most 3 mV | 7.0e-07 mV | ss_cold | extracted core, other cells schematic |
+| hold_disturbance | at most 3 mV | 2.6e-07 mV | tt | extracted core, other cells schematic |
 | gain | 5.88 to 6.12 V/V | 6.0107 to 6.0147 | ss_cold, ff_hot | extracted core, other cells schematic |
 | settling | at most 400 ns | 190.75 ns | ss_cold | extracted core, other cells schematic |
 | noise | at most 150 uV rms | 68.87 uV rms | tt | extracted core, other cells schematic, estimated from .noise |
-| wake_time | at most 5 us | 3.9157 us | ss_cold | extracted core, other cells schematic |
-| wake_error | at most 1 % | 0.0048 % | ss_cold | extracted core, other cells schematic |
+| wake_time | at most 5 us | 3.9158 us | tt | extracted core, other cells schematic |
+| wake_error | at most 1 % | 0.0049 % | ss_cold | extracted core, other cells schematic |
 | active_current | at most 500 uA | 209.66 uA | tt | extracted core, other cells schematic |
-| powerdown_current | at most 1 uA | 0.86497 uA | ff_hot | extracted core, other cells schematic |
-| function | at most 6.75 mV | 0.47539 mV | ff_hot | extracted core, other cells schematic |
-| model_agreement | at most 3 mV | 0.044321 mV | ss_cold | model against extracted core, other cells schematic |
+| powerdown_current | at most 1 uA | 0.86505 uA | ff_hot | extracted core, other cells schematic |
+| function | at most 6.75 mV | 0.45642 mV | tt | extracted core, other cells schematic |
+| model_agreement | at most 3 mV | 0.044421 mV | ss_cold | model against extracted core, other cells schematic |
 | stability | at least 60 deg | 79.579 deg | ss_cold | extracted core, other cells schematic |
 | cm_stability | at least 45 deg | 89.073 deg | ff_hot | extracted core, other cells schematic |
 | startup | at most 2 us | 0.3161 us | ss_cold | schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | | RTL, Icarus |
 | flow_violations, flow_derate | 0, at least 5 % | 0, 5 % | | routed sequencer, OpenROAD |
-| setup and hold slack | at least 0 ns | 49.315 and 0.323 ns slow, 49.729 and 0.1069 ns fast | | routed sequencer, OpenROAD |
+| setup and hold slack | at least 0 ns | 49.316 and 0.3219 ns slow, 49.73 and 0.1066 ns fast | | routed sequencer, OpenROAD |
 | offset (stretch) | -8 to 8 mV | -1.2171 to 1.0928 mV, mean and 3 sigma of 30 samples | tt | extracted core, other cells schematic |
-| dip_disturbance (stretch) | at most 1 mV | 3.2e-07 mV | ss_cold | extracted core, other cells schematic |
+| dip_disturbance (stretch) | at most 1 mV | 4.6e-07 mV | ff_hot | extracted core, other cells schematic |
 
 The core's own configuration passed DRC with no error and LVS, and its coupling from sw to
 either top plate is at most 0.012 fF (limit 1 fF). The four planted faults were caught in
-run E, each by the row named below.
+run H, each by the row named below.
 
-| fault | slip | caught by | figure in run E |
+| fault | slip | caught by | figure in run H |
 |---|---|---|---|
 | sw_beside_xn | sw routed beside the xn top plate | coupling_sw_xn | 1.946 to 1.956 fF |
 | clamp_on_phi1 | T-switch clamp driven by phi1 | track_error | 25.19 to 25.35 mV |
@@ -155,6 +153,12 @@ its run E figures are. The channel, wake and power-down benches were shortened
 they are listed in `signoff/pending`. Looser solver tolerances cut the time but stopped some
 runs (section 1.11), so they were not kept.
 
+The table was not measured again in run H. The sequencer's reset change (commit 4bd24ec) was
+timed against the commit before it with `signoff sim`, two runs at a time on an otherwise idle
+machine, on 2026-12-21. In CPU-minutes, the power-down bench at ff_hot took 3.93 before and
+4.01 after, the gain bench at tt 1.30 and 1.32, and the channel bench at tt with its crossing
+7.05 and 7.26. The ramp and offset benches were not timed.
+
 ## 5. Building and testing
 
 The project needs `signoff`, the sign-off tool of this machine, with ngspice, Icarus
@@ -188,8 +192,12 @@ three configurations:
 ## 6. Open items
 
 `signoff/pending` lists what is not met or not built, each with its reason. Every part of
-the specification is built, and every row is met in run E. One item stays open: four benches
+the specification is built, and every row is met in run H. Three items stay open. Four benches
 take more CPU time than their budget (section 4), after the three attempts recorded in
-`doc/design_notes.rst`, sections 1.11 and 1.13. The design
-review is kept in `doc/design_review.rst`, and each failure met on the way, with its cause and
-fix, and the crossed-corner table in `doc/design_notes.rst`.
+`doc/design_notes.rst`, sections 1.11 and 1.13. With typical devices at 27 C and vdda 3.6 V,
+a crossing that no locked corner reaches, device_stress reads 3.6044 V against 3.6 V across
+drain and bulk of the OTA cascode xcpp (`signoff sim` of the channel bench, 2026-12-21), and no
+change has been tried. The model bench stops when the project's path holds a capital letter,
+because ngspice lowercases the path of the compiled sequencer in its deck, and this is not yet
+mended. The design review is kept in `doc/design_review.rst`, and each failure met on the way,
+with its cause and fix, and the crossed-corner table in `doc/design_notes.rst`.
