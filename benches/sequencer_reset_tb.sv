@@ -15,6 +15,7 @@ module sequencer_reset_tb;
 
     logic [3:0] unknown [UNITS];
     logic       reset_seen [UNITS];
+    logic       reached [UNITS];
     int         reports = 0;
 
     // ======================================================================
@@ -46,16 +47,7 @@ module sequencer_reset_tb;
         int         seed = SEED + i;
         int         tick = 0;
 
-        sequencer dut (
-            .clk       (clk),
-            .rst_n     (rst_n),
-            .en        (en),
-            .bias_ok   (bias_ok),
-            .bias_en   (bias_en),
-            .run       (run),
-            .ready     (ready),
-            .clk_gated (clk_gated)
-        );
+        sequencer dut (.*);
 
         function automatic int pick(int count);
             return $unsigned($random(seed)) % count;
@@ -91,6 +83,10 @@ module sequencer_reset_tb;
                 rst_n = 1'b1;
                 #2299;
             end
+
+            // A settled copy must still hold its power-up x when rst_n falls,
+            // unless its clock has already run.
+            reached[i] = !SETTLED || (LATE_RESET && CLOCK_MODE == 2) || $isunknown({run, ready});
             rst_n = 1'b0;
             #(LONG_RESET ? 3700 : 200);
             rst_n = 1'b1;
@@ -138,19 +134,23 @@ module sequencer_reset_tb;
     // ======================================================================
 
     initial begin
-        int count, reset_units;
+        int count, reset_units, reached_units;
 
         #(RUN_TIME);
-        count       = 0;
-        reset_units = 0;
+        count         = 0;
+        reset_units   = 0;
+        reached_units = 0;
         for (int i = 0; i < UNITS; i++) begin
-            count       += $countones(unknown[i]);
-            reset_units += reset_seen[i];
+            count         += $countones(unknown[i]);
+            reset_units   += reset_seen[i];
+            reached_units += reached[i];
         end
 
         // A copy that never saw its reset would pass unchecked.
         if (reset_units != UNITS)
             $fatal(1, "%0d of %0d copies saw rst_n low", reset_units, UNITS);
+        if (reached_units != UNITS)
+            $fatal(1, "%0d settled copies had known outputs before their reset", UNITS - reached_units);
 
         $display("%0d copies, each enabled for 6 us after its reset", UNITS);
         $display("unknown_outputs = %0d", count);

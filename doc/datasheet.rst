@@ -386,8 +386,10 @@ The reset test (``benches/sequencer_reset_tb.sv``) powers up 96 copies of the se
 unknown flops, covering en and bias_ok high or low, clk held low, held high or running, a
 reset from power-up or after 2.3 us, and resets of 0.2 and 3.7 us. Half of the copies drive
 their inputs from x at time 0, and half set them at declaration, so that rst_n falls onto
-levels of en and bias_ok that have held since power-up. Each copy is then enabled and driven
-by 40 random steps, and every x or z on an output after its rst_n has been low is counted.
+levels of en and bias_ok that have held since power-up. A copy of the second half must still
+hold its power-up x when rst_n falls, unless its clock has already run. Each copy is then
+enabled and driven by 40 random steps, and every x or z on an output after its rst_n has been
+low is counted.
 Both benches fail if their stimulus misses a state that it must reach. A planted fault that
 raises ready on the same edge as run is caught by the testbench.
 
@@ -490,9 +492,10 @@ cpu_budget                  four benches take more CPU time at one corner than
                             sample 1.2 against 1 (``signoff sim``, 2026-12-20)
 stress_typical_high_supply  device_stress reads 3.6044 V against 3.6 V with typical
                             devices at 27 C and vdda 3.6 V, across drain and bulk of
-                            the OTA cascode xcpp (``signoff sim`` of the channel bench
-                            at tt with vdd=3.6, 2026-12-21), a crossing that no locked
-                            corner reaches; no change has been tried
+                            the OTA cascode xcpp, where vdda ends its 100 ns ramp
+                            while outp is 4.4 mV below vss (``signoff sim`` of the
+                            channel bench at tt with vdd=3.6, 2026-12-21), a crossing
+                            that no locked corner reaches; no change has been tried
 model_bench_path            the model bench stops when the project's path holds a
                             capital letter, because ngspice lowercases the path of the
                             compiled sequencer in its deck; not yet mended

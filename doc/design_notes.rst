@@ -132,6 +132,13 @@ vcm below vss at start-up
    The bias buffer coupled a lightly loaded vcm to -35 mV at 0.3 us. 2 pF on vcm at the CMFB
    holds it above 0.17 V.
 
+Stress at the end of the supply ramp
+   `signoff sim` of the channel bench at tt also ran the crossing vdd=3.6, and device_stress
+   read 3.6044 V (limit 3.6 V) across drain and bulk of the OTA cascode xcpp, with the
+   sequencer before and after its reset change (2026-12-21). The waveform puts it at 0.1 us,
+   where vdda ends its 100 ns ramp at 3.6 V while outp is 4.4 mV below vss. No locked corner
+   reaches this crossing, no fix has been tried, and it is listed in signoff/pending.
+
 1.5 Accuracy after the stress fixes
 -----------------------------------
 
@@ -449,6 +456,13 @@ Top plates that differ
    full scale at ss_cold (model bench, 2026-12-20). A half circuit would miss it, so the model
    solves the charge of each top plate on its own, with the OTA's gain and the CMFB's common
    mode.
+
+Path of the compiled sequencer
+   In a clone under /tmp/runH the sweep deck stopped with "run was not high at the first hold
+   edge", because ngspice lowercases the d_cosim line and could not open
+   /tmp/runh/clone/build/sequencer.vvp (CI run of 2026-12-21). The other benches pass the
+   model by a relative path that signoff gives them, and are not affected. The deck is not
+   mended yet, and the fault is listed in signoff/pending.
 
 1.15 Sequencer
 --------------

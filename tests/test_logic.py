@@ -77,6 +77,21 @@ def test_unknown_after_reset(capsys, tmp_path, case, seen):
     assert seen in (tmp_path / "sequencer_reset_tb.log").read_text()
 
 
+# A reset test whose settled copies are clocked before their reset no longer
+# reaches the power-up state, and must stop.
+def test_settled_copy_clocked_early_fails(capsys, tmp_path, monkeypatch):
+    benches = tmp_path / "copy" / "benches"
+    benches.mkdir(parents=True)
+    for bench in logic.RUNS:
+        shutil.copy(ROOT / "benches" / f"{bench[0]}.sv", benches)
+    with open(CASES / "reset_tb_early_edge.patch") as patch:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(benches.parent)], stdin=patch, check=True)
+    monkeypatch.setattr(logic, "BENCHES", benches)
+    code, figures, out = run(capsys, tmp_path, RTL)
+    assert code == 1 and "vvp exited" in out
+    assert "settled copies had known outputs" in (tmp_path / "sequencer_reset_tb.log").read_text()
+
+
 # missing or garbled input
 
 @pytest.mark.parametrize("text", [
