@@ -479,7 +479,7 @@ and the top-plate routes, so the extracted coupling from sw to either top plate 
 11. Listed misses
 =================
 
-Every row of section 5 is met in run H, and the planted faults are caught. Three items stay
+Every row of section 5 is met in run H, and the planted faults are caught. Two items stay
 open in ``signoff/pending``, where CI prints them. They are listed below with their best
 figures.
 
@@ -496,9 +496,6 @@ stress_typical_high_supply  device_stress reads 3.6044 V against 3.6 V with typi
                             while outp is 4.4 mV below vss (``signoff sim`` of the
                             channel bench at tt with vdd=3.6, 2026-12-21), a crossing
                             that no locked corner reaches; no change has been tried
-model_bench_path            the model bench stops when the project's path holds a
-                            capital letter, because ngspice lowercases the path of the
-                            compiled sequencer in its deck; not yet mended
 ==========================  ==========================================================
 
 Three ways were tried to bring the four benches within budget, and each is recorded in

@@ -460,9 +460,10 @@ Top plates that differ
 Path of the compiled sequencer
    In a clone under /tmp/runH the sweep deck stopped with "run was not high at the first hold
    edge", because ngspice lowercases the d_cosim line and could not open
-   /tmp/runh/clone/build/sequencer.vvp (CI run of 2026-12-21). The other benches pass the
-   model by a relative path that signoff gives them, and are not affected. The deck is not
-   mended yet, and the fault is listed in signoff/pending.
+   /tmp/runh/clone/build/sequencer.vvp (CI run of 2026-12-21). The other benches get the
+   model by a relative path from signoff and were not affected. The bench now copies the
+   compiled sequencer beside its decks and names it ./sequencer.vvp, and a unit test loads it
+   from a folder with capitals.
 
 1.15 Sequencer
 --------------

@@ -5,6 +5,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import asdict
@@ -174,12 +175,24 @@ def model_gain(parameters):
 # Transistor channel
 # ======================================================================
 
-def sweep(folder, netlist, root):
+def place_sequencer(folder, root):
+    """Copy the compiled sequencer beside the decks and return its name for d_cosim.
+
+    ngspice lowercases the model line, so a path with a capital letter would
+    name a file that does not exist.
+    """
     sequencer = root / 'build' / 'sequencer.vvp'
+    if not sequencer.is_file():
+        raise SimulationError(f'{sequencer} is missing')
+    shutil.copy(sequencer, folder / 'sequencer.vvp')
+    return './sequencer.vvp'
+
+
+def sweep(folder, netlist, root):
+    sequencer = place_sequencer(folder, root)
     stdcells = Path(environment('PDK_ROOT')) / 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
-    for needed in (sequencer, stdcells):
-        if not needed.is_file():
-            raise SimulationError(f'{needed} is missing')
+    if not stdcells.is_file():
+        raise SimulationError(f'{stdcells} is missing')
 
     points = ['0 0']
     measures = []

@@ -4,6 +4,7 @@
 import math
 import pathlib
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -265,6 +266,37 @@ def test_failing_simulation_fails(tmp_path, control):
     deck.write_text(f"* failing deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{control}\n.endc\n.end\n")
     with pytest.raises(bench.SimulationError):
         bench.simulate(deck)
+
+
+# A folder with a capital letter, whose path ngspice would lowercase in the
+# d_cosim line, must still load the compiled sequencer.
+def test_sequencer_loads_under_capitals(tmp_path):
+    for tool in ("ngspice", "iverilog"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is needed for this test")
+    root = tmp_path / "Clone"
+    (root / "build").mkdir(parents=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(root / "build" / "sequencer.vvp"),
+                    str(ROOT / "rtl" / "sequencer.sv")], check=True)
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    sequencer = bench.place_sequencer(folder, root)
+    deck = folder / "cosim.sp"
+    deck.write_text(
+        "* sequencer through d_cosim\n"
+        "vin  in 0 pulse(0 1 10n 1n 1n 40n 100n)\n"
+        "aadc [in in in in] [d1 d2 d3 d4] bridge_in\n"
+        "aseq [d1 d2 d3 d4] [q1 q2 q3 q4] sequencer_model\n"
+        ".model bridge_in adc_bridge(in_low=0.5 in_high=0.5)\n"
+        f'.model sequencer_model d_cosim simulation="ivlng" sim_args=["{sequencer}"]\n'
+        ".control\ntran 1n 200n\n.endc\n.end\n")
+    text = bench.simulate(deck)
+    assert "Unable to open" not in text and "mismatched" not in text
+
+
+def test_missing_sequencer_fails(tmp_path):
+    with pytest.raises(bench.SimulationError):
+        bench.place_sequencer(tmp_path, tmp_path)
 
 
 # ======================================================================

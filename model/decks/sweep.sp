@@ -11,8 +11,8 @@
 * ======================================================================
 * Sequencer
 * ======================================================================
-* The RTL of benches/sequencer_rtl.inc, with the project's own path to its
-* compiled model, which a command bench has to give itself.
+* The RTL of benches/sequencer_rtl.inc, with its compiled model copied beside
+* this deck, which a command bench has to do itself.
 .subckt sequencer_rtl clk rst_n en bias_ok bias_en run ready clk_gated vcore vss
 aadc  [clk rst_n en bias_ok] [clk_d rst_n_d en_d bias_ok_d] core_in
 aseq  [clk_d rst_n_d en_d bias_ok_d] [bias_en_d run_d ready_d clk_gated_d] sequencer_model

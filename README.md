@@ -192,13 +192,12 @@ three configurations:
 ## 6. Open items
 
 `signoff/pending` lists what is not met or not built, each with its reason. Every part of
-the specification is built, and every row is met in run H. Three items stay open. Four benches
+the specification is built, and every row is met in run H. Two items stay open. Four benches
 take more CPU time than their budget (section 4), after the three attempts recorded in
 `doc/design_notes.rst`, sections 1.11 and 1.13. With typical devices at 27 C and vdda 3.6 V,
 a crossing that no locked corner reaches, device_stress reads 3.6044 V against 3.6 V across
 drain and bulk of the OTA cascode xcpp (`signoff sim` of the channel bench, 2026-12-21). It is
 reached at 0.1 us, where vdda ends its 100 ns ramp while outp is 4.4 mV below vss, and no
-change has been tried. The model bench stops when the project's path holds a capital letter,
-because ngspice lowercases the path of the compiled sequencer in its deck, and this is not yet
-mended. The design review is kept in `doc/design_review.rst`, and each failure met on the way,
-with its cause and fix, and the crossed-corner table in `doc/design_notes.rst`.
+change has been tried. The design review is kept in `doc/design_review.rst`, and each
+failure met on the way, with its cause and fix, and the crossed-corner table in
+`doc/design_notes.rst`.
