@@ -525,11 +525,13 @@ plate(1, 4, 4)
 plate(2, 4, 4)
 
 # dummy ring plates: near row, far row, side columns, inner dummies
+# Keep the far row's plate 0.6 um clear of the Cf plates, because both are wider
+# than 10 um over a run of more than 10 um (M5.f).
 box(CORE, M5, -80.1, Y_ROW[0] - 4.6, 80.1, Y_ROW[0] + UNIT + 3.0)
-box(CORE, M5, -80.1, Y_ROW[4] + UNIT + 0.85, 80.1, Y_ROW[5] + UNIT + 4.0)
+box(CORE, M5, -80.1, Y_ROW[4] + UNIT + 1.2, 80.1, Y_ROW[5] + UNIT + 4.0)
 box(CORE, M5, -80.1, Y_ROW[0] - 4.6, X_COLUMN[0] + UNIT + 0.6, Y_ROW[5] + UNIT + 4.0)
 box(CORE, M5, X_COLUMN[5] - 0.6, Y_ROW[0] - 4.6, 80.1, Y_ROW[5] + UNIT + 4.0)
-plate(3, 4, 4, (0, 0, 5.0, 3.0))
+plate(3, 4, 4, (0, 0, PITCH, 3.0))   # both inner dummies, joined to the far row
 
 # decaps to the ring, on Metal5
 for sign in (-1, 1):
