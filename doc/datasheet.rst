@@ -36,7 +36,7 @@ power-down current                      0.86 uA         ff_hot, 3.6 V, 1.32 V
 core area                               44,346 um2      213.2 um by 208.0 um
 ======================================  ==============  ==============================
 
-Every figure of this datasheet comes from run H (section 5), unless another run is named.
+Every figure of this datasheet comes from run K (section 5), unless another run is named.
 
 2. Block diagram
 ================
@@ -129,7 +129,7 @@ corner column holds the worst figure at that corner, with the rows' crossings of
 temperature (``at``) counted at the corner that they start from. The margin is the smallest
 distance of any figure to its limit, in the unit of the limit. A blank cell is a corner at
 which the row does not run. The offset and dip rows are stretch rows, which gate nothing.
-Run H is ``make test`` in a fresh clone with an empty HOME at commit ca9a271 (2026-12-21), as
+Run K is ``make test`` in a fresh clone with an empty HOME at commit 373eb1a (2026-12-24), as
 CI runs it, and all three configurations ended in SIGNOFF PASS. The tables of this section and
 the plots are written from that run by ``doc/results.py`` and ``doc/plots.py``.
 
@@ -138,77 +138,77 @@ the plots are written from that run by ``doc/results.py`` and ``doc/plots.py``.
 ====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
 row                                   limit                tt          ss_cold     ff_hot      margin    source                                               run
 ====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
-function_tt                           <= 6.75 mV           0.45642                             6.2936    extracted core, other cells schematic                run H
-function                              <= 6.75 mV           0.45642     0.44242     0.41376     6.2936    extracted core, other cells schematic                run H
-device_stress                         <= 3.6 V             3.5991      3.599       3.5998      0.0002    extracted core, other cells schematic                run H
-hold_disturbance                      <= 3 mV              2.6396e-07  1.7884e-07  1.1217e-07  3         extracted core, other cells schematic                run H
-gain                                  >= 5.88 <= 6.12 V/V  6.0126      6.0107      6.0147      0.1053    extracted core, other cells schematic                run H
-settling                              <= 400 ns            163.06      190.75      137.63      209.25    extracted core, other cells schematic                run H
-noise                                 <= 150 uV rms        68.87                               81.13     extracted core, other cells schematic                run H
-wake_time                             <= 5 us              3.9158      3.9152      3.9153      1.0842    extracted core, other cells schematic                run H
-wake_error                            <= 1 %               0.00087585  0.0049019   0.0012191   0.9951    extracted core, other cells schematic                run H
-active_current                        <= 500 uA            209.66                              290.34    extracted core, other cells schematic                run H
-powerdown_current                     <= 1 uA                                      0.86505     0.13495   extracted core, other cells schematic                run H
-model_agreement                       <= 3 mV              0.028797    0.044421    0.042034    2.9556    model against extracted core, other cells schematic  run H
-stability                             >= 60 deg            82.577      79.579      83.446      19.579    extracted core, other cells schematic                run H
-cm_stability                          >= 45 deg            89.13       89.161      89.073      44.073    extracted core, other cells schematic                run H
-startup                               <= 2 us              0.17599     0.3161      0.13062     1.6839    schematic                                            run H
-logic_bench                           <= 0                 0                                   0         RTL, Icarus                                          run H
-logic_reset                           <= 0                 0                                   0         RTL, Icarus                                          run H
-flow_violations                       <= 0                 0                                   0         routed sequencer, OpenROAD                           run H
-flow_derate                           >= 5 %               5                                   0         routed sequencer, OpenROAD                           run H
-setup_slack_slow                      >= 0 ns              49.316                              49.316    routed sequencer, OpenROAD                           run H
-hold_slack_slow                       >= 0 ns              0.3219                              0.3219    routed sequencer, OpenROAD                           run H
-setup_slack_fast                      >= 0 ns              49.73                               49.73     routed sequencer, OpenROAD                           run H
-hold_slack_fast                       >= 0 ns              0.1066                              0.1066    routed sequencer, OpenROAD                           run H
-offset                                >= -8 <= 8 mV        -1.2171                             6.7829    extracted core, other cells schematic                run H
-dip_disturbance                       <= 1 mV              6.0989e-08  3.383e-07   4.6073e-07  1         extracted core, other cells schematic                run H
-sampling_instant                      <= 10 ns             2.355       3.519       2.918       6.481     extracted core, other cells schematic                run H
-function_cold_high_supply             <= 6.75 mV                       0.50124                 6.2488    extracted core, other cells schematic                run H
-stress_cold_high_supply               <= 3.6 V                         3.6                     0         extracted core, other cells schematic                run H
-ramp_ready_valid                      <= 0                             0                       0         extracted core, other cells schematic                run H
-ramp_ready_reads                      >= 1                             3                       2         extracted core, other cells schematic                run H
-nocore_current                        <= 1 uA                                      0.02256     0.97744   extracted core, other cells schematic                run H
-nocore_phi1                           <= 0.3 V                                     0.030309    0.26969   extracted core, other cells schematic                run H
-blanking_delay                        >= 50 <= 120 ns      79.973      92.426      68.134      18.134    schematic                                            run H
-hold_edge_delay                       <= 10 ns             1.195       1.384       1.055       8.616     schematic                                            run H
-series_lag                            >= 1 <= 3 ns         1.873       2.144       1.649       0.649     schematic                                            run H
-break_before_make                     >= 1 ns              3.046       3.585       2.592       1.592     schematic                                            run H
-break_before_make_track               >= 1 ns              3.352       3.939       2.816       1.816     schematic                                            run H
-hold_node_reset                       <= 16 ns             6.603       7.658       5.737       8.342     schematic                                            run H
-hold_node_release                     >= 1 ns              2.29        2.646       1.977       0.977     schematic                                            run H
-track_after_reset                     >= 1 ns              5.676       6.611       4.808       3.808     schematic                                            run H
-precharge_phases                      >= 1                 1           1           1           0         schematic                                            run H
-idle_phases                           >= 1                 1           1           1           0         schematic                                            run H
-powerdown_phases                      >= 1                 1           1           1           0         schematic                                            run H
-hold_stress                           <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run H
-dip_stress                            <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run H
-powerdown_stress                      <= 3.6 V             3.5953      3.5953      3.5998      0.0002    extracted core, other cells schematic                run H
-wake_stress                           <= 3.6 V             3.3         3           3.5998      0.0002    extracted core, other cells schematic                run H
-powerdown_vdrv                        <= 3.4 V             2.7489      2.322       3.1698      0.23024   extracted core, other cells schematic                run H
-hold_sw_low                           >= -0.62 <= -0.58 V  -0.60364    -0.60742    -0.59925    0.01258   extracted core, other cells schematic                run H
-hold_sw_high                          >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006213  extracted core, other cells schematic                run H
-dip_sw_low                            >= -0.82 <= -0.78 V  -0.80057    -0.80535    -0.79445    0.014448  extracted core, other cells schematic                run H
-dip_sw_high                           >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006163  extracted core, other cells schematic                run H
-powerdown_sw_low                      >= -0.82 <= -0.78 V  -0.79993    -0.79995    -0.7999     0.019901  extracted core, other cells schematic                run H
-powerdown_sw_high                     >= 3.58 <= 3.6 V     3.595       3.595       3.595       0.005     extracted core, other cells schematic                run H
-azsw_ron                              <= 10 kohm           2.2374      4.1464      1.5901      5.8536    schematic                                            run H
-refresh_ron                           <= 50 kohm           14.376      25.372      10.596      24.628    schematic                                            run H
-well_rail                             >= 2 V               2.1859      2.2754      2.0974      0.097392  schematic                                            run H
-vcm_buffer_stability                  >= 60 deg            75.417      77.807      72.998      12.998    extracted core, other cells schematic                run H
-startup_vcm                           <= 2 us              0.59024     0.9935      0.3652      1.0065    schematic                                            run H
-noise_typical_temperatures            <= 150 uV rms        75.76                               74.24     extracted core, other cells schematic                run H
-noise_slow_crossings                  <= 150 uV rms                    73.295                  76.705    extracted core, other cells schematic                run H
-startup_fast_cold_low_supply          <= 2 us                                      0.18115     1.8188    schematic                                            run H
-startup_vcm_fast_cold_low_supply      <= 2 us                                      0.64724     1.3528    schematic                                            run H
-nocore_current_fast_cold_low_supply   <= 1 uA                                      0.014502    0.9855    extracted core, other cells schematic                run H
-nocore_phi1_fast_cold_low_supply      <= 0.3 V                                     0.04751     0.25249   extracted core, other cells schematic                run H
-startup_typical_hot                   <= 2 us              0.17494                             1.8251    schematic                                            run H
-startup_vcm_typical_hot               <= 2 us              0.53753                             1.4625    schematic                                            run H
-nocore_current_slow_cold_high_supply  <= 1 uA                          0.017636                0.98236   extracted core, other cells schematic                run H
-nocore_phi1_slow_cold_high_supply     <= 0.3 V                         0.057647                0.24235   extracted core, other cells schematic                run H
-noise_sampled                         <= 75 uV rms         56.69                               18.31     extracted core, other cells schematic                run H
-noise_hold                            <= 60 uV rms         39.107                              20.893    extracted core, other cells schematic                run H
+function_tt                           <= 6.75 mV           0.45694                             6.2931    extracted core, other cells schematic                run K
+function                              <= 6.75 mV           0.45694     0.43797     0.40173     6.2931    extracted core, other cells schematic                run K
+device_stress                         <= 3.6 V             3.5991      3.599       3.5998      0.0002    extracted core, other cells schematic                run K
+hold_disturbance                      <= 3 mV              2.0498e-07  5.1278e-07  8.1701e-08  3         extracted core, other cells schematic                run K
+gain                                  >= 5.88 <= 6.12 V/V  6.0124      6.0105      6.0145      0.10551   extracted core, other cells schematic                run K
+settling                              <= 400 ns            162.87      190.54      137.47      209.46    extracted core, other cells schematic                run K
+noise                                 <= 150 uV rms        68.881                              81.119    extracted core, other cells schematic                run K
+wake_time                             <= 5 us              3.9154      3.9153      3.9153      1.0846    extracted core, other cells schematic                run K
+wake_error                            <= 1 %               0.0015078   0.004891    0.0012191   0.99511   extracted core, other cells schematic                run K
+active_current                        <= 500 uA            209.66                              290.34    extracted core, other cells schematic                run K
+powerdown_current                     <= 1 uA                                      0.86487     0.13513   extracted core, other cells schematic                run K
+model_agreement                       <= 3 mV              0.028874    0.044238    0.042095    2.9558    model against extracted core, other cells schematic  run K
+stability                             >= 60 deg            82.587      79.592      83.455      19.592    extracted core, other cells schematic                run K
+cm_stability                          >= 45 deg            89.129      89.16       89.072      44.072    extracted core, other cells schematic                run K
+startup                               <= 2 us              0.17599     0.3161      0.13062     1.6839    schematic                                            run K
+logic_bench                           <= 0                 0                                   0         RTL, Icarus                                          run K
+logic_reset                           <= 0                 0                                   0         RTL, Icarus                                          run K
+flow_violations                       <= 0                 0                                   0         routed sequencer, OpenROAD                           run K
+flow_derate                           >= 5 %               5                                   0         routed sequencer, OpenROAD                           run K
+setup_slack_slow                      >= 0 ns              49.316                              49.316    routed sequencer, OpenROAD                           run K
+hold_slack_slow                       >= 0 ns              0.3219                              0.3219    routed sequencer, OpenROAD                           run K
+setup_slack_fast                      >= 0 ns              49.73                               49.73     routed sequencer, OpenROAD                           run K
+hold_slack_fast                       >= 0 ns              0.1066                              0.1066    routed sequencer, OpenROAD                           run K
+offset                                >= -8 <= 8 mV        -1.2171                             6.7829    extracted core, other cells schematic                run K
+dip_disturbance                       <= 1 mV              5.7399e-07  2.8088e-07  4.6229e-07  1         extracted core, other cells schematic                run K
+sampling_instant                      <= 10 ns             2.703       3.602       2.581       6.398     extracted core, other cells schematic                run K
+function_cold_high_supply             <= 6.75 mV                       0.50363                 6.2464    extracted core, other cells schematic                run K
+stress_cold_high_supply               <= 3.6 V                         3.6                     0         extracted core, other cells schematic                run K
+ramp_ready_valid                      <= 0                             0                       0         extracted core, other cells schematic                run K
+ramp_ready_reads                      >= 1                             3                       2         extracted core, other cells schematic                run K
+nocore_current                        <= 1 uA                                      0.02256     0.97744   extracted core, other cells schematic                run K
+nocore_phi1                           <= 0.3 V                                     0.030309    0.26969   extracted core, other cells schematic                run K
+blanking_delay                        >= 50 <= 120 ns      79.973      92.426      68.134      18.134    schematic                                            run K
+hold_edge_delay                       <= 10 ns             1.195       1.384       1.055       8.616     schematic                                            run K
+series_lag                            >= 1 <= 3 ns         1.873       2.144       1.649       0.649     schematic                                            run K
+break_before_make                     >= 1 ns              3.046       3.585       2.592       1.592     schematic                                            run K
+break_before_make_track               >= 1 ns              3.352       3.939       2.816       1.816     schematic                                            run K
+hold_node_reset                       <= 16 ns             6.603       7.658       5.737       8.342     schematic                                            run K
+hold_node_release                     >= 1 ns              2.29        2.646       1.977       0.977     schematic                                            run K
+track_after_reset                     >= 1 ns              5.676       6.611       4.808       3.808     schematic                                            run K
+precharge_phases                      >= 1                 1           1           1           0         schematic                                            run K
+idle_phases                           >= 1                 1           1           1           0         schematic                                            run K
+powerdown_phases                      >= 1                 1           1           1           0         schematic                                            run K
+hold_stress                           <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run K
+dip_stress                            <= 3.6 V             3.5933      3.5921      3.5998      0.0002    extracted core, other cells schematic                run K
+powerdown_stress                      <= 3.6 V             3.5953      3.5953      3.5998      0.0002    extracted core, other cells schematic                run K
+wake_stress                           <= 3.6 V             3.3         3           3.5998      0.0002    extracted core, other cells schematic                run K
+powerdown_vdrv                        <= 3.4 V             2.7489      2.322       3.1698      0.23024   extracted core, other cells schematic                run K
+hold_sw_low                           >= -0.62 <= -0.58 V  -0.60364    -0.60742    -0.59926    0.01258   extracted core, other cells schematic                run K
+hold_sw_high                          >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006213  extracted core, other cells schematic                run K
+dip_sw_low                            >= -0.82 <= -0.78 V  -0.80057    -0.80534    -0.79446    0.014462  extracted core, other cells schematic                run K
+dip_sw_high                           >= 3.58 <= 3.6 V     3.5933      3.5921      3.5938      0.006163  extracted core, other cells schematic                run K
+powerdown_sw_low                      >= -0.82 <= -0.78 V  -0.79993    -0.79995    -0.7999     0.019901  extracted core, other cells schematic                run K
+powerdown_sw_high                     >= 3.58 <= 3.6 V     3.595       3.595       3.595       0.005     extracted core, other cells schematic                run K
+azsw_ron                              <= 10 kohm           2.2374      4.1464      1.5901      5.8536    schematic                                            run K
+refresh_ron                           <= 50 kohm           14.376      25.372      10.596      24.628    schematic                                            run K
+well_rail                             >= 2 V               2.1859      2.2754      2.0974      0.097392  schematic                                            run K
+vcm_buffer_stability                  >= 60 deg            75.417      77.807      72.998      12.998    extracted core, other cells schematic                run K
+startup_vcm                           <= 2 us              0.59024     0.9935      0.3652      1.0065    schematic                                            run K
+noise_typical_temperatures            <= 150 uV rms        75.772                              74.228    extracted core, other cells schematic                run K
+noise_slow_crossings                  <= 150 uV rms                    73.307                  76.693    extracted core, other cells schematic                run K
+startup_fast_cold_low_supply          <= 2 us                                      0.18115     1.8188    schematic                                            run K
+startup_vcm_fast_cold_low_supply      <= 2 us                                      0.64724     1.3528    schematic                                            run K
+nocore_current_fast_cold_low_supply   <= 1 uA                                      0.014502    0.9855    extracted core, other cells schematic                run K
+nocore_phi1_fast_cold_low_supply      <= 0.3 V                                     0.04751     0.25249   extracted core, other cells schematic                run K
+startup_typical_hot                   <= 2 us              0.17494                             1.8251    schematic                                            run K
+startup_vcm_typical_hot               <= 2 us              0.53753                             1.4625    schematic                                            run K
+nocore_current_slow_cold_high_supply  <= 1 uA                          0.017636                0.98236   extracted core, other cells schematic                run K
+nocore_phi1_slow_cold_high_supply     <= 0.3 V                         0.057647                0.24235   extracted core, other cells schematic                run K
+noise_sampled                         <= 75 uV rms         56.689                              18.311    extracted core, other cells schematic                run K
+noise_hold                            <= 60 uV rms         39.127                              20.873    extracted core, other cells schematic                run K
 ====================================  ===================  ==========  ==========  ==========  ========  ===================================================  =====
 
 .. results isense end
@@ -220,13 +220,13 @@ The core's own rows are judged on its extraction alone. They are listed in the n
 ===================  =========  ==========  ==========  ==========  =======  ==============  =====
 row                  limit      tt          ss_cold     ff_hot      margin   source          run
 ===================  =========  ==========  ==========  ==========  =======  ==============  =====
-coupling_sw_xp       <= 1 fF    3.5816e-06  1.3813e-06  4.3581e-06  1        extracted core  run H
-coupling_sw_xn       <= 1 fF    0.00058277  0.00022529  0.012131    0.98787  extracted core  run H
-track_time_constant  <= 2 ns    0.71321     0.75121     0.65544     1.2488   extracted core  run H
-track_error          <= 100 uV  2.9676      1.957       4.1179      95.882   extracted core  run H
-vdrv_enabled_max     <= 3.4 V   2.7073      2.2744      3.1382      0.26183  extracted core  run H
-vdrv_enabled_min     >= 2 V     2.4991      2.1404      2.8192      0.14035  extracted core  run H
-vdrv_powerdown       <= 3.4 V   1.2733      1.2286      1.3546      2.0454   extracted core  run H
+coupling_sw_xp       <= 1 fF    3.5816e-06  1.3813e-06  4.3581e-06  1        extracted core  run K
+coupling_sw_xn       <= 1 fF    0.00058277  0.00022529  0.012131    0.98787  extracted core  run K
+track_time_constant  <= 2 ns    0.71321     0.75121     0.65544     1.2488   extracted core  run K
+track_error          <= 100 uV  2.9676      1.957       4.1179      95.882   extracted core  run K
+vdrv_enabled_max     <= 3.4 V   2.7073      2.2744      3.1382      0.26183  extracted core  run K
+vdrv_enabled_min     >= 2 V     2.4991      2.1404      2.8192      0.14035  extracted core  run K
+vdrv_powerdown       <= 3.4 V   1.2733      1.2286      1.3546      2.0454   extracted core  run K
 ===================  =========  ==========  ==========  ==========  =======  ==============  =====
 
 .. results core end
@@ -239,7 +239,7 @@ which no locked corner reaches. The next table holds that run.
 ========================  =============  ===========  ======  =====================================  =====
 row                       limit          ss_cold_bcs  margin  source                                 run
 ========================  =============  ===========  ======  =====================================  =====
-noise_slow_fast_passives  <= 150 uV rms  62.178       87.822  extracted core, other cells schematic  run H
+noise_slow_fast_passives  <= 150 uV rms  62.188       87.812  extracted core, other cells schematic  run K
 ========================  =============  ===========  ======  =====================================  =====
 
 .. results crossed end
@@ -264,7 +264,7 @@ these spectra from .noise, because ngspice has no periodic noise analysis.
 The converter's drivers lag clk by 20 ns and add 20 ns of dead time, so every dip and swing
 of sw falls in the hold and outside the valid window. The next table gives one period from a
 rising edge of clk. The delays are the phase generator's, worst over the three corners of
-run H, on the schematic.
+run K, on the schematic.
 
 ==============  ==================================================================
 time (ns)       event
@@ -288,7 +288,7 @@ the others from the phase generator's own bench. The track lags the input, so a 
 is held as it stood a few nanoseconds before clk falls, not at this instant.
 
 =========================  ==============================================  ==============
-order                      interval                                        run H
+order                      interval                                        run K
 =========================  ==============================================  ==============
 hold_edge_delay            clk falling to phi1e falling                    1.06 to 1.38 ns
 series_lag                 phi1e falling to phi1 falling                   1.65 to 2.14 ns
@@ -296,7 +296,7 @@ break_before_make          phi1 falling to the clamp turning on            2.59 
 break_before_make_track    clamp off to phi1 rising                        2.82 ns at least
 hold_node_reset            clk falling to phi2 rising                      7.66 ns at most
 hold_node_release          phi2 falling to phi1e rising                    1.98 ns at least
-sampling_instant           autozero switches opening after clk falls       3.52 ns at most
+sampling_instant           autozero switches opening after clk falls       3.60 ns at most
 =========================  ==============================================  ==============
 
 7. Power-up and power-down
@@ -306,7 +306,7 @@ The sequencer switches the bias on as soon as en rises and synchronises bias_ok.
 the later of the third rising edge of clk after en and the synchronised bias_ok, and ready
 rises one edge later, when the first held output is in its valid window. While the bias is on
 and run is low, the CMFB capacitors are tied to vcm and the autozero switches are closed, so
-the stage starts settled. The sequence is listed below with the worst figures of run H.
+the stage starts settled. The sequence is listed below with the worst figures of run K.
 
 ==========================  =======================================  ===================
 step                        event                                    time after en
@@ -320,7 +320,7 @@ ready                       next rising clk edge                     3.9 us at m
 
 At the first wake from zero charge, bias_ok rises, falls for 0.2 to 0.3 us while the
 precharge and autozero switches first close onto vcm and vcm dips below the level of its
-check, and rises again. It stays high from 0.9 to 1.1 us after en in run H,
+check, and rises again. It stays high from 0.9 to 1.1 us after en in run K,
 before the third clock edge, so run is not affected. The wake sequence from power-down is
 plotted below.
 
@@ -422,7 +422,7 @@ settling              slew at SR, then e(t) = e1 exp(-t/tau), tau = 1/(2 pi beta
 noise                 sqrt(2kT/Cs) for kT/C, sqrt(vs^2 + vh^2) in all from .noise
 ====================  ===========================================================================
 
-The fitted values at each corner of run H are given in the next table. Capacitances are the
+The fitted values at each corner of run K are given in the next table. Capacitances are the
 means of the two sides, and the last line is the row model_agreement.
 
 .. results model begin
@@ -431,21 +431,21 @@ means of the two sides, and the last line is the row model_agreement.
 term                       unit    tt           ss_cold      ff_hot
 =========================  ======  ===========  ===========  ===========
 Cs                         fF      4019.4       4415.3       3623.3
-Cf                         fF      668.67       734.65       602.65
-Cp, top plate to the rest  fF      207.13       204.67       212.24
+Cf                         fF      668.7        734.68       602.67
+Cp, top plate to the rest  fF      206.89       204.43       212.01
 C(sw to xn)                fF      0            0            0
 A0                         V/V     3910.2       4039.4       3790.6
-GBW, real load             MHz     44.012       38.679       51.788
-SR, outp - outn            V/us    23.07        17.301       29.517
+GBW, real load             MHz     44.069       38.727       51.858
+SR, outp - outn            V/us    23.098       17.322       29.554
 Ron of phi2                ohm     267.06       245.42       276.26
-tau                        ns      27.546       31.075       23.633
-Vaz, output                mV      -1.3893e-06  -2.1425e-07  -6.7805e-07
-Vinj, output               mV      0.055409     0.037191     0.082296
+tau                        ns      27.51        31.036       23.601
+Vaz, output                mV      -1.3842e-06  -2.1119e-07  -6.7125e-07
+Vinj, output               mV      0.055433     0.037185     0.082299
 kT/C, input                uV rms  45.409       38.185       52.244
 vs, sampled, input         uV rms  56.332       46.687       64.974
-vh, hold, input            uV rms  39.026       33.756       43.498
-gain, 0 to 150 mV          V/V     6.0129       6.0112       6.0151
-model against transistors  mV      0.028797     0.044421     0.042034
+vh, hold, input            uV rms  39.047       33.773       43.522
+gain, 0 to 150 mV          V/V     6.0128       6.0111       6.0149
+model against transistors  mV      0.028874     0.044238     0.042095
 =========================  ======  ===========  ===========  ===========
 
 .. results model end
@@ -467,7 +467,7 @@ the linearity at 1,000 inputs (``doc/model_linearity.rst``), the spectrum of a s
 ======================
 
 The core is drawn by ``layout/core.py`` on the kit's PCells and measures 213.2 um by
-208.0 um (44,346 um2, reported by ``signoff run signoff/core.toml`` in run H, not judged). It
+208.0 um (44,346 um2, reported by ``signoff run signoff/core.toml`` in run K, not judged). It
 passes DRC with no error and LVS against ``cells/core.spice``. ks and sw enter on one edge
 into the two T-switches, which mirror each other about the axis of the array. The top plates
 leave the array on TopMetal1 from its far edge, and a vss plate on TopMetal2 covers the array
@@ -479,7 +479,7 @@ and the top-plate routes, so the extracted coupling from sw to either top plate 
 11. Listed misses
 =================
 
-Every row of section 5 is met in run H, and the planted faults are caught. Two items stay
+Every row of section 5 is met in run K, and the planted faults are caught. Two items stay
 open in ``signoff/pending``, where CI prints them. They are listed below with their best
 figures.
 

@@ -75,41 +75,41 @@ Every row of the locked limits and of the project's own, with its figure at each
 margin and its source, is listed in the datasheet (`doc/datasheet.rst`), section 5, which
 also holds the timing, the power-up sequence, the sequencer, the model's fitted terms and the
 plots. The table below gives the specification's rows with the worst figure over their
-corners. Every figure comes from run H, `.ci/run` (`make test`) in a fresh clone with an empty
-HOME at commit ca9a271 (2026-12-21), as CI runs it. The benches simulate the core's layout
-extraction (capacitance only) and the schematics of the other cells. Run H took 18.7 minutes
+corners. Every figure comes from run K, `.ci/run` (`make test`) in a fresh clone with an empty
+HOME at commit 373eb1a (2026-12-24), as CI runs it. The benches simulate the core's layout
+extraction (capacitance only) and the schematics of the other cells. Run K took 14.5 minutes
 of wall time on eight cores, and all three configurations ended in SIGNOFF PASS.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| hold_disturbance | at most 3 mV | 2.6e-07 mV | tt | extracted core, other cells schematic |
-| gain | 5.88 to 6.12 V/V | 6.0107 to 6.0147 | ss_cold, ff_hot | extracted core, other cells schematic |
-| settling | at most 400 ns | 190.75 ns | ss_cold | extracted core, other cells schematic |
-| noise | at most 150 uV rms | 68.87 uV rms | tt | extracted core, other cells schematic, estimated from .noise |
-| wake_time | at most 5 us | 3.9158 us | tt | extracted core, other cells schematic |
+| hold_disturbance | at most 3 mV | 5.1e-07 mV | ss_cold | extracted core, other cells schematic |
+| gain | 5.88 to 6.12 V/V | 6.0105 to 6.0145 | ss_cold, ff_hot | extracted core, other cells schematic |
+| settling | at most 400 ns | 190.54 ns | ss_cold | extracted core, other cells schematic |
+| noise | at most 150 uV rms | 68.881 uV rms | tt | extracted core, other cells schematic, estimated from .noise |
+| wake_time | at most 5 us | 3.9154 us | tt | extracted core, other cells schematic |
 | wake_error | at most 1 % | 0.0049 % | ss_cold | extracted core, other cells schematic |
 | active_current | at most 500 uA | 209.66 uA | tt | extracted core, other cells schematic |
-| powerdown_current | at most 1 uA | 0.86505 uA | ff_hot | extracted core, other cells schematic |
-| function | at most 6.75 mV | 0.45642 mV | tt | extracted core, other cells schematic |
-| model_agreement | at most 3 mV | 0.044421 mV | ss_cold | model against extracted core, other cells schematic |
-| stability | at least 60 deg | 79.579 deg | ss_cold | extracted core, other cells schematic |
-| cm_stability | at least 45 deg | 89.073 deg | ff_hot | extracted core, other cells schematic |
+| powerdown_current | at most 1 uA | 0.86487 uA | ff_hot | extracted core, other cells schematic |
+| function | at most 6.75 mV | 0.45694 mV | tt | extracted core, other cells schematic |
+| model_agreement | at most 3 mV | 0.044238 mV | ss_cold | model against extracted core, other cells schematic |
+| stability | at least 60 deg | 79.592 deg | ss_cold | extracted core, other cells schematic |
+| cm_stability | at least 45 deg | 89.072 deg | ff_hot | extracted core, other cells schematic |
 | startup | at most 2 us | 0.3161 us | ss_cold | schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | | RTL, Icarus |
 | flow_violations, flow_derate | 0, at least 5 % | 0, 5 % | | routed sequencer, OpenROAD |
 | setup and hold slack | at least 0 ns | 49.316 and 0.3219 ns slow, 49.73 and 0.1066 ns fast | | routed sequencer, OpenROAD |
 | offset (stretch) | -8 to 8 mV | -1.2171 to 1.0928 mV, mean and 3 sigma of 30 samples | tt | extracted core, other cells schematic |
-| dip_disturbance (stretch) | at most 1 mV | 4.6e-07 mV | ff_hot | extracted core, other cells schematic |
+| dip_disturbance (stretch) | at most 1 mV | 5.7e-07 mV | tt | extracted core, other cells schematic |
 
 The core's own configuration passed DRC with no error and LVS, and its coupling from sw to
 either top plate is at most 0.012 fF (limit 1 fF). The four planted faults were caught in
-run H, each by the row named below.
+run K, each by the row named below.
 
-| fault | slip | caught by | figure in run H |
+| fault | slip | caught by | figure in run K |
 |---|---|---|---|
 | sw_beside_xn | sw routed beside the xn top plate | coupling_sw_xn | 1.946 to 1.956 fF |
 | clamp_on_phi1 | T-switch clamp driven by phi1 | track_error | 25.19 to 25.35 mV |
-| cf_wrong_unit | both Cf units drawn 20 um in place of 21 um | gain | 6.6165 to 6.6194 V/V |
+| cf_wrong_unit | both Cf units drawn 20 um in place of 21 um | gain | 6.6163 to 6.6192 V/V |
 | ready_with_run | ready raised on the same edge as run | logic_bench | 502 failures |
 
 ![held output](doc/transfer.png)
@@ -153,11 +153,11 @@ its run E figures are. The channel, wake and power-down benches were shortened
 they are listed in `signoff/pending`. Looser solver tolerances cut the time but stopped some
 runs (section 1.11), so they were not kept.
 
-The table was not measured again in run H. The sequencer's reset change (commit 4bd24ec) was
-timed against the commit before it with `signoff sim`, two runs at a time on an otherwise idle
-machine, on 2026-12-21. In CPU-minutes, the power-down bench at ff_hot took 3.93 before and
-4.01 after, the gain bench at tt 1.30 and 1.32, and the channel bench at tt with its crossing
-7.05 and 7.26. The ramp and offset benches were not timed.
+The table was not measured again in runs H and K. The sequencer's reset change (commit
+4bd24ec) was timed against the commit before it with `signoff sim`, two runs at a time on an
+otherwise idle machine, on 2026-12-21. In CPU-minutes, the power-down bench at ff_hot took
+3.93 before and 4.01 after, the gain bench at tt 1.30 and 1.32, and the channel bench at tt
+with its crossing 7.05 and 7.26. The ramp and offset benches were not timed.
 
 ## 5. Building and testing
 
@@ -192,7 +192,7 @@ three configurations:
 ## 6. Open items
 
 `signoff/pending` lists what is not met or not built, each with its reason. Every part of
-the specification is built, and every row is met in run H. Two items stay open. Four benches
+the specification is built, and every row is met in run K. Two items stay open. Four benches
 take more CPU time than their budget (section 4), after the three attempts recorded in
 `doc/design_notes.rst`, sections 1.11 and 1.13. With typical devices at 27 C and vdda 3.6 V,
 a crossing that no locked corner reaches, device_stress reads 3.6044 V against 3.6 V across
