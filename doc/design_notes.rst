@@ -239,10 +239,10 @@ Layout builds that ran together
    sets TMPDIR to a folder of its own under build/.
 
 Metal5 beside the Cf plates
-   The far row's vss plate stood 0.25 um from the two Cf bottom plates and from one inner
-   dummy of their row. M5.f asks 0.6 um there, because both sides are wider than 10 um over a
-   run of more than 10 um, and the DRC of ``signoff run`` did not report it. The vss plate
-   stands 0.6 um clear of the Cf plates, and the inner dummies join it across their far edge.
+   The Cf bottom plates and the far row's vss plate are both wider than 10 um over a run of
+   more than 10 um, so M5.f asks 0.6 um between them, and the DRC of ``signoff run`` does not
+   report a smaller space there. The vss plate stands 0.6 um clear of the Cf plates, and the
+   inner dummies of their row join it across their far edge.
 
 1.9 Power-down of the T-switch drivers
 --------------------------------------
